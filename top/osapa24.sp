@@ -1,0 +1,135 @@
+* osapa24: the macro. A 2.4 GHz differential class-E power amplifier on IHP SG13G2
+* (architecture.md, block diagram). Leaf cells (cells/*.sp) are instantiated by name;
+* the coils (top/coil.sp, Q = 8 at 2.4 GHz) lie here, outside the drawn core.
+* Decks `.include top/coil.sp` and this file, and set `.param coil_rfrac` (1 for loss
+* rows, 0 for stress and leakage rows).
+*
+* Ports (this issue: no sequencer yet; the test-mode pins reach the comparator directly)
+*   RFIP, RFIN   RF drive, antiphase, each from 50 ohm (benches/inc/rf_drive.sp)
+*   RFOUT        single-ended output into the 50 ohm load
+*   EN           VDD logic: 1 transmit, 0 power-down
+*   CODE2..0     power code, 7 full power (every Cx unit out), 0 least
+*   TM           VDD logic: 1 test mode, detector and comparator on
+*   CLK          tester clock; in test mode its rising edge strobes the comparator
+*                (the sequencer, pa_seq, takes this clock in a later issue)
+*   POL          comparator input-swap polarity, held for a whole level search
+*                (issue 4, case 1: one polarity per search; the tester averages the
+*                trip levels of both polarities)
+*   VTH          tester-set comparator level
+*   CMPO         the comparator's latched decision: 1 when the detected level is above
+*                VTH's, in both polarities (DEC, PASS and DONE come with pa_seq)
+*   VDD          1.08-1.32 V: bias, driver, detector, comparator and logic
+*   VDDPA        0.85-0.95 V: output stage
+*   VSS          ground
+*
+* Output network (sizes from the tuning run of the first cut, docs/failures.md):
+* - DC-feed coils LF1 0.90 nH (13.6 ohm) to D1 and LF2 0.61 nH (9.2 ohm) to D2: the
+*   finite-DC-feed class-E form (second reference, section II.A, eq. (1) with the
+*   feed inductance as a tuning element), small so that their DC resistance,
+*   omega*L/8 = 1.7 and 1.15 ohm, costs little at 45 mA a side.
+* - Lattice (LC) balun, X = 38 ohm: one arm series L (LB 2.52 nH) from D1, the other
+*   series C (CB 1.745 pF) from D2, tied at RFOUT. Each drain then sees
+*   X^2/(2 * 50 ohm) = 14.4 ohm at 2.4 GHz. The lattice's two shunt elements (a C at D1,
+*   an L at D2, each of reactance X) are folded into the feed coils and Cp1, Cp2: a
+*   separate shunt C of 1.75 pF at D1 was more than the class-E tank's whole shunt
+*   capacitance and held the first tuning run under 11 dBm (docs/failures.md). So the
+*   only coils that carry DC are LF1 and LF2, and the only DC path from VDDPA to VSS
+*   runs through M1 and M2 (R1): the L arm is DC-blocked by CBLK (20 pF, 3.3 ohm at
+*   2.4 GHz, counted in LB's tuning) and the C arm is a cap_cmim.
+.subckt osapa24 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA VSS
+
+* ---- enable and code gating (VDD logic, lv devices) ------------------------------
+* ENB = not EN. Bk = EN and not CODEk = NOR(ENB, CODEk): unit k in (R3: at EN = 0
+* every unit is out whatever the code). CLKG = CLK and TM.
+XIEN EN ENB VDD VSS osa_inv
+XNB0 ENB CODE0 B0 VDD VSS osa_nor2
+XNB1 ENB CODE1 B1 VDD VSS osa_nor2
+XNB2 ENB CODE2 B2 VDD VSS osa_nor2
+XNCK CLK TM CLKGB VDD VSS osa_nand2
+XICK CLKGB CLKG VDD VSS osa_inv
+
+* ---- supply ammeters: 0 V sources, one per block, so benches itemise currents ----
+VIBIAS VDD VDD_BIAS 0
+VIDRV VDD VDD_DRV 0
+VIDET VDD VDD_DET 0
+VICMP VDD VDD_CMP 0
+VIPA VDDPA VDDPA_I 0
+
+* ---- bias ------------------------------------------------------------------------------
+XBIAS VDD_BIAS VSS EN VGB VBD VBN pa_bias
+
+* ---- input match and driver --------------------------------------------------------
+* series cap_cmim 1 pF a side (25.8 um square) and a 12 nH coil across INP-INN
+XCIP RFIP INP cap_cmim w=25.8u l=25.8u
+XCIN RFIN INN cap_cmim w=25.8u l=25.8u
+XLM INP INN coil ind=12n rfrac={coil_rfrac}
+XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
+* driver loads: stage-1 coils 7.5 nH, stage-2 coils 1.5 nH, from VDD
+XL1P VDD_DRV S1P coil ind=7.5n rfrac={coil_rfrac}
+XL1N VDD_DRV S1N coil ind=7.5n rfrac={coil_rfrac}
+XL2P VDD_DRV S2P coil ind=1.5n rfrac={coil_rfrac}
+XL2N VDD_DRV S2N coil ind=1.5n rfrac={coil_rfrac}
+
+* ---- output stage, feed and balun ------------------------------------------------
+XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core
+XLF1 VDDPA_I D1 coil ind=0.90n rfrac={coil_rfrac}
+XLF2 VDDPA_I D2 coil ind=0.61n rfrac={coil_rfrac}
+XLB D1 NB1 coil ind=2.52n rfrac={coil_rfrac}
+* CBLK 20 pF: 115.5 um square; CB 1.745 pF: 34.1 um square
+XCBLK NB1 RFOUT cap_cmim w=115.5u l=115.5u
+XCB D2 RFOUT cap_cmim w=34.1u l=34.1u
+
+* ---- detector and comparator (test mode) ----------------------------------------
+XDET VDD_DET VSS TM VBN RFOUT VTH VDET VREP pa_det
+XCMP VDD_CMP VSS TM CLKG POL VDET VREP CMPO pa_comp
+
+* ---- estimated wire loads on the nets between blocks (to ground) -----------
+* about 0.2 fF/um of Metal3-5 over substrate: 100 um -> 20 fF; the RF nets run wide
+* (5-10 um) and longer, so 50-100 fF; they stand until the core is drawn and extracted.
+CWINP INP VSS 20f
+CWINN INN VSS 20f
+CWS1P S1P VSS 30f
+CWS1N S1N VSS 30f
+CWS2P S2P VSS 50f
+CWS2N S2N VSS 50f
+CWG1 G1 VSS 50f
+CWG2 G2 VSS 50f
+CWD1 D1 VSS 100f
+CWD2 D2 VSS 100f
+CWNB1 NB1 VSS 50f
+CWOUT RFOUT VSS 100f
+CWVGB VGB VSS 20f
+CWVBD VBD VSS 20f
+CWVBN VBN VSS 20f
+CWENB ENB VSS 20f
+CWB0 B0 VSS 20f
+CWB1 B1 VSS 20f
+CWB2 B2 VSS 20f
+CWDET VDET VSS 10f
+CWREP VREP VSS 10f
+CWCK CLKG VSS 10f
+.ends osapa24
+
+* ---- small logic of the macro, lv devices at VDD -------------------------------
+* Sizes: minimum-length gates driving tens of fF; 1x inverter (nmos 1 um, pmos 2 um)
+* into 50 fF takes about 100 ps at tt (tables/driver_delay.csv), far inside the
+* enable budget. ENB and Bk drive the bank switches' gates (up to 2.64 mm of hv gate,
+* about 5 pF at VDD): the 4x NOR sets that edge near 2 ns, which the code walk allows.
+.subckt osa_inv A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+.ends osa_inv
+
+.subckt osa_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMNB Y B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMPA M A VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMPB Y B M VDD sg13_lv_pmos w=16u l=0.13u ng=4
+.ends osa_nor2
+
+.subckt osa_nand2 A B Y VDD VSS
+XMNA Y A M VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMNB M B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMPA Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMPB Y B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+.ends osa_nand2
