@@ -1,0 +1,54 @@
+# osapa24: a 2.4 GHz differential class-E PA macro on IHP SG13G2.
+# Only `signoff run` judges; `make test` runs it and prints the pending list.
+SHELL := /bin/bash
+CONFIG := signoff/osapa24.toml
+SIGNOFF ?= signoff
+PYTHON ?= python3
+BENCHES := pout wake pdown vpeak detector
+CORNERS := tt ss_cold ss_hot ff_hot
+# the vpeak row holds at VDDPA = 0.95 V (its `at` in the locked limits)
+AT = $$([ $$b = vpeak ] && echo --at vdd_pa=0.95)
+
+.PHONY: all tables tt corners mc test unit core model burst selftest clean
+
+all: tt
+
+# gm/ID, switch and driver-delay tables from the kit (generated, committed)
+tables: $(wildcard tables/*.csv)
+tables/%.csv: scripts/tables.py signoff/osapa24.limits.toml
+	$(PYTHON) scripts/tables.py
+
+# every bench at tt, printing its figures
+tt:
+	@set -e; for b in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 $(AT); done
+
+# every bench at every corner of the specification, nominal devices
+corners:
+	@set -e; for c in $(CORNERS); do for b in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 $(AT); done; done
+
+# the fixed-seed mismatch run of the detector row (20 samples, as the row)
+mc:
+	@set -e; for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) detector --corner $$c --samples 20; done
+
+# the project's own checks of its scripts
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# the sign-off: its last line is the verdict; only SIGNOFF PASS is signed off
+test: unit
+	@echo "== pending (signoff/pending): what is not met or not built yet"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+core:
+	@echo "make core: the drawn core (layout/pa_core.py, DRC, LVS, extraction) comes in the next issue"; exit 2
+model:
+	@echo "make model: the Python model comes in a later issue"; exit 2
+burst:
+	@echo "make burst: the GMSK burst through the model comes in a later issue"; exit 2
+selftest:
+	@echo "make selftest: the test-mode bench needs the sequencer, which comes in a later issue"; exit 2
+
+clean:
+	rm -rf build
