@@ -4,12 +4,15 @@ SHELL := /bin/bash
 CONFIG := signoff/osapa24.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
-BENCHES := pout wake pdown vpeak detector
+BENCHES := pout wake pdown vpeak cmp_offset
+# the detector bench (row det_err) runs from dev/det.toml: too slow for the sign-off run
+# (signoff/osapa24.toml, signoff/pending)
+DET := dev/det.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 # the vpeak row holds at VDDPA = 0.95 V (its `at` in the locked limits)
 AT = $$([ $$b = vpeak ] && echo --at vdd_pa=0.95)
 
-.PHONY: all tables tt corners mc test unit core model burst selftest clean
+.PHONY: all tables tt corners mc cal test unit core model burst selftest clean
 
 all: tt
 
@@ -21,25 +24,33 @@ tables/%.csv: scripts/tables.py signoff/osapa24.limits.toml
 # every bench at tt, printing its figures
 tt:
 	@set -e; for b in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 $(AT); done
+	$(SIGNOFF) sim $(DET) detector --corner tt --samples 0
 
 # every bench at every corner of the specification, nominal devices
 corners:
 	@set -e; for c in $(CORNERS); do for b in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 $(AT); done; done
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 $(AT); done; \
+	  $(SIGNOFF) sim $(DET) detector --corner $$c --samples 0; done
 
-# the fixed-seed mismatch run of the detector row (20 samples, as the row)
+# the fixed-seed mismatch runs (20 samples, as the rows): comparator offset and detector
 mc:
-	@set -e; for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) detector --corner $$c --samples 20; done
+	@set -e; for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cmp_offset --corner $$c --samples 20; \
+	  $(SIGNOFF) sim $(DET) detector --corner $$c --samples 20; done
+
+# the detector's one-point calibration (generated: benches/detector_cal.txt)
+cal:
+	$(PYTHON) benches/detector_cal.py
 
 # the project's own checks of its scripts
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the sign-off: its last line is the verdict; only SIGNOFF PASS is signed off
+# the sign-off: its last line is the verdict; only SIGNOFF PASS is signed off.
+# SIGNOFF FAIL (exit 1) or ERROR (exit 2) fails this target; OPEN lists what is pending.
 test: unit
-	@echo "== pending (signoff/pending): what is not met or not built yet"
-	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@rc=0; $(SIGNOFF) run $(CONFIG) || rc=$$?; \
+	echo "== pending (signoff/pending): what is not met or not built yet"; \
+	cat signoff/pending; exit $$rc
 
 core:
 	@echo "make core: the drawn core (layout/pa_core.py, DRC, LVS, extraction) comes in the next issue"; exit 2

@@ -16,13 +16,24 @@ level through the detector transfer (cells/pa_det.sp, level plan)
     t   = TAP          (the tap ratio)
 
 with C_cal the one calibration constant, set once at typical nominal by
-benches/detector_cal.py and read from benches/detector_cal.txt.
+benches/detector_cal.py and read from benches/detector_cal.txt. Without that file the bench
+fails before it simulates; only the generator runs it with --uncalibrated (C_cal = 0).
+
+Timing (defaults): the PA starts at t = 0 with EN = 1 from its operating point; one strobe
+clears the latch; the first search starts at 40 ns (at 20 ns VDET was still rising: code 0
+tripped 50 mV low); each code step is followed by 10 ns of
+settling; a strobe (search step) takes 5 ns. Code 0: POL = 0 in 6 bits of 4 mV from
+Vg0 + 80 mV; codes 1-7: POL = 0 in 3 bits of 3.5% of the previous code's level above Vg0;
+each code's POL = 1 search: 5 bits about its POL = 0 trip. 67 strobes, about 0.45 us.
+.options reltol=3e-4 in this deck: with ngspice's default (1e-3) the comparator's decisions
+scatter by +-5 mV (docs/failures.md); 3e-4 leaves +-0.25 mV, 1e-4 none but costs 40% more.
 
 Prints (name = number): err_db (max over the codes of |P_det - P_true|), p_true_dbm_K,
 p_det_dbm_K, vtrip_mv_K (K = 0..7), mv_per_db (code 0 to 1), offset_mv (largest half
 difference of the two polarities' trips), cal_raw_db (P_true - P_det at code 7 before
-calibration: what the generator needs), c_cal_db, saturated (searches that hit a window
-edge) and cpu_s (CPU seconds of the simulation).
+calibration: what the generator needs), c_cal_db, calibrated (0 under --uncalibrated),
+saturated (searches that hit a window edge; any makes the run fail) and cpu_s (CPU seconds of
+the simulation).
 
 Run by signoff as a command bench (cell = the leaf cells): it includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero when the simulation fails or a
@@ -34,12 +45,13 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from ngspice_run import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CAL_FILE = ROOT / "benches" / "detector_cal.txt"
@@ -50,19 +62,25 @@ TAP = 0.27              # tap ratio C1 / (C1 + C2 + Cpar)
 RLOAD = 50.0            # load of RFOUT
 F0 = 2.4e9              # RF frequency
 
-# Tester timing and search plan (times in ps; the tester's clock is at most 100 MHz).
-T_STROBE = 10_000       # one search step: VTH set, CLK up at +5 ns, CMPO read at +9 ns, CLK down
+# Tester timing and search plan (times in ps).
+T_STROBE = 5_000        # one search step (default; --strobe-ns): VTH set, CLK up at +T/2, CMPO read
+                        # at +0.9 T, CLK down at +T. 5 ns (200 MHz) keeps a sample's transient near
+                        # 0.4 us; the comparator samples for T/2 = 2.5 ns (1 ns needed at worst,
+                        # cells/pa_comp.sp) and VREP slews 100 mV/ns (cells/pa_det.sp).
 DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV
 DAC_BITS = 12
 X0_LO = 0.08            # code 0: window from Vg0 + 80 mV (level plan: code 0 at 0.14 V or more)
-BITS_C0, STEP_C0 = 6, 8 # code 0, POL = 0: 6 bits of 8 LSB (4 mV): Vg0 + 80 to 332 mV
-BITS0 = 4               # codes 1-7, POL = 0: 4 bits of about 0.26 dB (3% of the level above Vg0),
-                        # from one step below the previous code's trip to 3.6 dB above it
-BITS1 = 4               # POL = 1: 4 bits about the POL = 0 trip, steps of 2 mV or more, so the
-                        # window covers the POL = 0 step and twice a 5 mV comparator offset
+BITS_C0, STEP_C0 = 6, 8 # code 0, POL = 0: 6 bits of 8 LSB (4 mV): Vg0 + 80 to 336 mV
+BITS0 = 3               # codes 1-7, POL = 0: 3 bits of 3.5% of the previous code's level above
+                        # Vg0 (0.3 dB), from one step below that level to 1.9 dB above it
+BITS1 = 5               # POL = 1: 5 bits about the POL = 0 trip, half-window 16 steps >= that trip's
+                        # half step plus twice a 15 mV raw comparator offset (pa_comp's raw offset is
+                        # 4.9 mV sigma at 0.2 V common mode: cmp_offset, tt, 20 samples); steps of
+                        # 2 mV or more. The two polarities' trips are averaged, so each step counts
+                        # half: the averaged level is within (step0 + step1) / 4 of the true one.
 
 
-def tester_verilog(vdd, first_ps, settle_ps):
+def tester_verilog(vdd, first_ps, settle_ps, strobe_ps):
     """The tester: steps the code, runs the two searches per code, prints what it found."""
     vg0 = round(KDIV * vdd / DAC_LSB)
     lo0 = round((KDIV * vdd + X0_LO) / DAC_LSB)
@@ -74,23 +92,26 @@ module det_tester(cmpo, clk, pol, code, dac);
   output reg clk, pol;
   output reg [2:0] code;
   output reg [{DAC_BITS - 1}:0] dac;
-  integer k, b, r, lo, trial, prev, win, bits, step;
+  integer k, b, r, lo, trial, prev, t0, win, bits, step;
   task search;   // SAR over bits of step from lo, with POL held
     begin
       r = 0;
       for (b = bits - 1; b >= 0; b = b - 1) begin
         trial = r | (1 << b);
         dac = lo + trial * step;
-        #({T_STROBE // 2}) clk = 1;
-        #({T_STROBE * 2 // 5}) if (cmpo === 1'b1) r = trial;
-        #({T_STROBE // 10}) clk = 0;
+        #({strobe_ps // 2}) clk = 1;
+        #({strobe_ps * 2 // 5}) if (cmpo === 1'b1) r = trial;
+        #({strobe_ps // 10}) clk = 0;
       end
       $display("TRIP %0d %0d %0d %0d %0d %0d", k, pol, lo, r, step, (1 << bits) - 1);
     end
   endtask
   initial begin
     clk = 0; pol = 0; code = 0; dac = {lo0};
-    #({first_ps});
+    // one strobe after start, so the first search starts from a decided latch
+    #({strobe_ps // 2}) clk = 1;
+    #({strobe_ps // 2}) clk = 0;
+    #({first_ps - strobe_ps});
     for (k = 0; k < 8; k = k + 1) begin
       if (k > 0) begin
         code = k;
@@ -101,18 +122,19 @@ module det_tester(cmpo, clk, pol, code, dac);
       if (k == 0) begin
         bits = {BITS_C0}; step = {STEP_C0}; lo = {lo0};
       end else begin
-        bits = {BITS0}; step = (3 * (prev - {vg0}) + 50) / 100;
+        bits = {BITS0}; step = (35 * (prev - {vg0}) + 500) / 1000;
         if (step < 4) step = 4;
         lo = prev - step;
       end
       search;
-      prev = lo + r * step + step / 2;
+      t0 = lo + r * step + step / 2;
       pol = 1;
-      step = step / 16 + 3;
+      step = (118 + step + 31) / 32;
       if (step < 4) step = 4;
-      lo = prev - {2 ** (BITS1 - 1)} * step;
+      lo = t0 - {2 ** (BITS1 - 1)} * step;
       bits = {BITS1};
       search;
+      prev = (t0 + lo + r * step + step / 2) / 2;
       $display("WIN %0d %0d %0d", k, win, $time);
     end
   end
@@ -120,16 +142,19 @@ endmodule
 """
 
 
-def t_stop_s(first_ps, settle_ps):
+def t_stop_s(first_ps, settle_ps, strobe_ps):
     strobes = BITS_C0 + BITS1 + 7 * (BITS0 + BITS1)
-    return (first_ps + 7 * settle_ps + strobes * T_STROBE + 2_000) * 1e-12
+    return (first_ps + 7 * settle_ps + strobes * strobe_ps + 2_000) * 1e-12
 
 
-def deck(header, netlist, includes, t_stop, options, tmax):
+def deck(header, netlist, includes, t_stop, options, tmax, probe=False):
     dac_out = " ".join(f"d{i}" for i in reversed(range(DAC_BITS)))
     dac_an = " ".join(f"a{i}" for i in reversed(range(DAC_BITS)))
     dac_sum = " + ".join(f"{2 ** i}*v(a{i})" for i in reversed(range(DAC_BITS)))
     inc = "\n".join(f'.include "{ROOT / name}"' for name in includes)
+    nodes = "v(xdut.xdet.g) v(xdut.vdet) v(xdut.vrep) v(vth) v(xdut.vbn) v(cmpo)"
+    probe_save = f" {nodes}" if probe else ""
+    probe_write = f"\nwrdata probe.txt {nodes}" if probe else ""
     return f"""* detector bench: osapa24 in test mode, codes 0-7, VTH searches through CMPO
 .include "{header}"
 .include "{netlist}"
@@ -157,9 +182,9 @@ adac [{dac_out}] [{dac_an}] dac_bit
 BVTH VTHS 0 V = {DAC_LSB}*({dac_sum})
 RVTH VTHS VTH 50
 .control
-save v(rfout) v(vth) v(cmpo)
+save v(rfout) v(vth) v(cmpo){probe_save}
 tran {tmax} {t_stop:.4e} 0 {tmax}
-wrdata rfout.txt v(rfout)
+wrdata rfout.txt v(rfout){probe_write}
 .endc
 .end
 """
@@ -180,14 +205,21 @@ def fundamental_dbm(t, v, t0, t1):
 
 
 def read_cal():
+    """C_cal from the committed calibration file; a missing or unreadable file fails the run."""
     if not CAL_FILE.exists():
-        print(f"detector: {CAL_FILE.relative_to(ROOT)} is missing: C_cal taken as 0; "
-              "run benches/detector_cal.py", file=sys.stderr)
-        return 0.0
-    found = re.search(r"(?m)^c_cal_db\s*=\s*(\S+)", CAL_FILE.read_text())
-    if not found:
-        sys.exit(f"detector: no c_cal_db in {CAL_FILE}")
-    return float(found[1])
+        sys.exit(f"detector: {CAL_FILE.relative_to(ROOT)} is missing: no calibration, no figure. "
+                 "Make it with benches/detector_cal.py (which alone runs this bench with --uncalibrated)")
+    found = re.findall(r"(?m)^c_cal_db\s*=\s*(\S+)\s*$", CAL_FILE.read_text())
+    if len(found) != 1:
+        sys.exit(f"detector: {CAL_FILE.relative_to(ROOT)} must hold one line 'c_cal_db = X', "
+                 f"it holds {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        sys.exit(f"detector: c_cal_db = {found[0]} in {CAL_FILE.relative_to(ROOT)} is not a number")
+    if not math.isfinite(value):
+        sys.exit(f"detector: c_cal_db in {CAL_FILE.relative_to(ROOT)} is not finite")
+    return value
 
 
 def main():
@@ -195,11 +227,22 @@ def main():
     parser.add_argument("--include", action="append", default=None,
                         help="macro file to include, relative to the project root (repeatable)")
     parser.add_argument("--first-ns", type=float, default=40, help="time before the first search")
-    parser.add_argument("--settle-ns", type=float, default=25, help="wait after each code step")
-    parser.add_argument("--options", default="", help="an .options line for this bench's deck")
+    parser.add_argument("--settle-ns", type=float, default=10, help="wait after each code step")
+    parser.add_argument("--strobe-ns", type=float, default=T_STROBE / 1e3, help="one search step")
+    parser.add_argument("--options", default=".options reltol=3e-4",
+                        help="an .options line for this bench's deck (default: reltol=3e-4; with "
+                        "ngspice's 1e-3 the comparator's decisions scatter by +-5 mV)")
     parser.add_argument("--tmax-ps", type=float, default=10, help="largest time step")
+    parser.add_argument("--probe", action="store_true",
+                        help="also write the detector's nodes (G, VDET, VREP, VTH, VBN) to probe.txt (debug)")
+    parser.add_argument("--uncalibrated", action="store_true",
+                        help="run with C_cal = 0 and no calibration file (benches/detector_cal.py only)")
     args = parser.parse_args()
     first_ps, settle_ps = round(1e3 * args.first_ns), round(1e3 * args.settle_ns)
+    strobe_ps = round(1e3 * args.strobe_ns)
+    if strobe_ps % 10 or first_ps < strobe_ps:
+        sys.exit("detector: --strobe-ns must be a multiple of 10 ps and --first-ns at least one strobe")
+    c_cal = 0.0 if args.uncalibrated else read_cal()   # before any simulation: no file, no run
     includes = args.include or ["top/coil.sp", "top/osapa24.sp"]
     for name in includes:
         if not (ROOT / name).is_file():
@@ -213,20 +256,11 @@ def main():
     except KeyError as missing:
         sys.exit(f"detector: ${missing.args[0]} is not set: run me through signoff")
 
-    (work / "det_tester.v").write_text(tester_verilog(vdd, first_ps, settle_ps))
+    (work / "det_tester.v").write_text(tester_verilog(vdd, first_ps, settle_ps, strobe_ps))
     subprocess.run(["iverilog", "-g2012", "-o", "det_tester.vvp", "det_tester.v"], cwd=work, check=True)
-    (work / "detector.sp").write_text(deck(header, netlist, includes, t_stop_s(first_ps, settle_ps), args.options, f"{args.tmax_ps:g}p"))
+    (work / "detector.sp").write_text(deck(header, netlist, includes, t_stop_s(first_ps, settle_ps, strobe_ps), args.options, f"{args.tmax_ps:g}p", args.probe))
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "detector.sp"], cwd=work, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = run.stdout + run.stderr
-    (work / "detector.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular", line)]
-    if run.returncode != 0 or bad:
-        sys.exit(f"detector: ngspice failed (exit {run.returncode}): {bad[:3]}; see {work}/detector.log")
+    log, cpu_s = run_ngspice(work, "detector.sp", "detector")
 
     trips, windows = {}, {}
     for k, pol, lo, r, step, top in re.findall(r"(?m)^TRIP (\d) (\d) (-?\d+) (\d+) (\d+) (\d+)\s*$", log):
@@ -242,7 +276,6 @@ def main():
     if t[-1] < max(w[1] for w in windows.values()) - 1e-12:
         sys.exit("detector: the transient ended before the last search window")
 
-    c_cal = read_cal()
     vg0 = KDIV * vdd
     saturated, p_true, p_det, p_raw, vtrip, offset = 0, {}, {}, {}, {}, 0.0
     for k in range(8):
@@ -271,10 +304,13 @@ def main():
     print(f"offset_mv = {1e3 * offset:.2f}")
     print(f"cal_raw_db = {p_true[7] - p_raw[7]:.4f}")
     print(f"c_cal_db = {c_cal:.4f}")
+    print(f"calibrated = {0 if args.uncalibrated else 1}")
     print(f"saturated = {saturated}")
     print(f"cpu_s = {cpu_s:.1f}")
     if not all(map(math.isfinite, [err, mv_per_db, *p_true.values()])):
         sys.exit("detector: a figure is not finite")
+    if saturated:
+        sys.exit(f"detector: {saturated} searches ended at a window edge: their trips are not known")
 
 
 if __name__ == "__main__":

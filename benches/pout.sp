@@ -1,6 +1,8 @@
 pout: osapa24 at code 7, steady state, 0 dBm differential drive
 * Rows: pout, pae, pdc, hd3, pae_typical. Also prints hd2_dbc, the delivered input
-* power, and each supply's and block's DC power (R1: the stage's DC current).
+* power, and each supply's and block's DC power (R1: the stage's DC current), and the
+* lowest voltage of the six bank nodes X (R3: at code 7 every unit is out and its X is
+* held at VDDPA; project row bank_off: no bank switch's drain junction forward-biased).
 * Loss row: coils carry their full DC resistance (coil_rfrac = 1).
 * Steady state: EN high from the start; the last 10 RF cycles of 40 ns are analysed,
 * with the Fourier sums over those whole cycles (200 points a cycle).
@@ -25,6 +27,7 @@ X1 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA 0 osapa24
 RL RFOUT 0 50
 .control
 save v(vdd) v(vddpa) v(rfout) v(rfip) v(rfin) i(vsp) i(vsn) i(vvdd) i(vvpa) i(v.x1.vidrv) i(v.x1.vibias) v(x1.d1) v(x1.d2)
++ v(x1.xcore.x01) v(x1.xcore.x02) v(x1.xcore.x11) v(x1.xcore.x12) v(x1.xcore.x21) v(x1.xcore.x22)
 let T = 1/2.4e9
 let ncyc = 10
 let tstop = 40e-9
@@ -76,5 +79,9 @@ echo "p_vdd_mw = $&p_vdd_mw"
 echo "p_drv_mw = $&p_drv_mw"
 echo "p_bias_mw = $&p_bias_mw"
 echo "vd_peak_v = $&vd_peak_v"
+let xa = min(min(vecmin(v(x1.xcore.x01)), vecmin(v(x1.xcore.x02))), vecmin(v(x1.xcore.x11)))
+let xb = min(min(vecmin(v(x1.xcore.x12)), vecmin(v(x1.xcore.x21))), vecmin(v(x1.xcore.x22)))
+let bank_node_min_v = min(xa, xb)
+echo "bank_node_min_v = $&bank_node_min_v"
 .endc
 .end

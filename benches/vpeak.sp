@@ -8,7 +8,8 @@ vpeak: osapa24 drain peak and device stress over all eight codes, walk 0-7-0
 * cycles of its dwell give: the drain peak, the duty (share of time with V(G1) above
 * VGB, the hv replica's level), the output power and the drains' common-mode 2f0
 * amplitude (R3), and the lowest bank-node voltage once settled. Over the whole walk: the drain peak, the lowest and the highest
-* voltage of every bank node X (R3).
+* voltage of every bank node X (R3), the lowest switch-gate voltage (R4), and the code
+* range and smallest code step of the output power.
 .include top/coil.sp
 .include top/osapa24.sp
 .include benches/inc/rf_drive.sp
@@ -49,6 +50,7 @@ foreach xn x01 x02 x11 x12 x21 x22
 end
 echo "bank_node_min_v = $&xmin"
 echo "bank_node_max_v = $&xmax"
+let pks = vector(8)
 let dmin = 100
 let xsmin = 1e3
 let dmax = 0
@@ -77,6 +79,7 @@ while k < 8
   end
   let dmin = min(dmin, dk)
   let dmax = max(dmax, dk)
+  let pks[k] = pk
   echo "pout_dbm_$&k = $&pk"
   echo "vd_peak_v_$&k = $&vpk"
   echo "duty_pct_$&k = $&dk"
@@ -84,6 +87,19 @@ while k < 8
   let k = k + 1
 end
 echo "bank_node_min_settled_v = $&xsmin"
+* power control (architecture: code 0 6 to 8 dB under code 7, monotonic, steps >= 0.3 dB)
+let code_range_db = pks[7] - pks[0]
+let step_min_db = 100
+let k = 1
+while k < 8
+  let step_min_db = min(step_min_db, pks[k] - pks[k-1])
+  let k = k + 1
+end
+echo "code_range_db = $&code_range_db"
+echo "code_step_min_db = $&step_min_db"
+* lowest switch-gate excursion over the walk (R4: at or above -0.2 V)
+let gate_min_v = min(vecmin(v(x1.g1)[i20,nall-1]), vecmin(v(x1.g2)[i20,nall-1]))
+echo "gate_min_v = $&gate_min_v"
 echo "duty_min_pct = $&dmin"
 echo "duty_max_pct = $&dmax"
 echo "vds_peak_v = $&vds_peak_v"

@@ -12,8 +12,15 @@
 *
 * Offset: one SWAP state per whole search; the tester averages the trip levels of the two
 * states, which cancels this comparator's offset to first order (swapping within a search
-* does not: see the second review). Raw offset sigma: pair 2.2 mV*um * sqrt(2) / sqrt(8 um2)
-* = 1.1 mV, the latch's share divided by the pair's gain.
+* does not: see the second review). Raw offset: the pair alone would give 2.2 mV*um * sqrt(2)
+* / sqrt(8 um2) = 1.1 mV sigma, but measured (benches/cmp_offset.py, tt, 20 samples) it is
+* 4.9 mV sigma at 0.2 V common mode, 2.3 mV at 0.5 V and 1.2 mV at VDD - 0.45 V: at low
+* common mode the pair runs at low gm/ID, and most likely the latch's short devices (l = 0.13u,
+* 2 nm of length mismatch each) count more. Left after averaging: 0.08 mV sigma, 0.31 mV at most
+* (same run; row cmp_offset, <= 1 mV). The detector bench's second-polarity window is sized
+* for the raw figure.
+* Read OUT 2 ns or more after CLK rises: while both OP and ON rise, before regeneration, OUT
+* may glitch for a fraction of a nanosecond.
 * Current: none static. With CLK low every branch is open (tail off); with CLK high the
 * latch has resolved to the rails and no branch conducts. About 0.3 pJ a strobe.
 *
@@ -50,8 +57,16 @@ XSIN SWB SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * nmos switches: SA = INP, SB = INN at SWAP = 0, exchanged at SWAP = 1. No DC flows in them.
 * The inputs reach VDD - 0.45 V (pa_det's level plan), where an nmos with its gate at VDD and
 * its body at VSS is weak: w=4u l=0.5u gives 3 kohm at ff_hot, 0.85 V (hand op: w=1u l=0.5u
-* 12 kohm; l=0.13u 27 kohm, higher Vt). A pmos half would add 4 devices and 30% of this
-* cell's simulation time.
+* 12 kohm; l=0.13u 27 kohm, higher Vt).
+* OPEN (detector bench, ss_cold and ss_hot, nominal): at VDD = 1.08 V the searches do not track
+* the power (the same fixed decision pattern at every code); a probe at ss_cold showed VDET
+* 0.51 V against VREP 0.35 V where a search ended. Most likely these switches pass only up to
+* about 0.35 V there (gate at VDD, body effect), so A and B do not follow the inputs.
+* Transmission gates were tried (same-size pmos halves, the sampling ones gated by NOT CS from a
+* minimum inverter): A and B then followed the inputs, but the decision showed about 8 mV of
+* hysteresis at 0.75 V common mode (cmp_offset, tt, nominal: 0 mV decided 1 after a 1, 8.125 mV
+* decided 0 after 0s), the same in both polarities, so the average keeps it. Its cause was not
+* found yet; these nmos switches stand until it is.
 XT1 INP SWB SA VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XT2 INN SWB SB VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XT3 INP SWAP SB VSS sg13_lv_nmos w=4u l=0.5u ng=2
@@ -87,18 +102,27 @@ XR3 OP CK3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XR4 ON CK3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * OP rises when V(A) < V(B) (M1 carries more); ON rises when V(A) > V(B).
 
-* --- SR latch (NOR): S = ON, R = OP; both low during reset: hold ----------------------------
-* Q = NOR(OP, QB), QB = NOR(ON, Q); Q = 1 when V(A) > V(B). OP and ON drive the same device
-* of the same gate, so the StrongARM sees equal loads (an unequal load gave 6 mV of
-* systematic offset in a first cut). Minimum devices: the loads are a few gates.
-XL1P1 L1 OP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XL1P2 Q QB L1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XL1N1 Q OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XL1N2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XL2P1 L2 ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XL2P2 QB Q L2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XL2N1 QB ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XL2N2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- SR latch: OP and ON each drive one inverter, the inverters a NAND latch --------------
+* OPB = NOT OP, ONB = NOT ON; Q = NAND(ONB, QB), QB = NAND(OPB, Q); during reset OP = ON = 0,
+* so OPB = ONB = 1 and the latch holds. Q = 1 when V(A) > V(B). The inverters isolate the
+* StrongARM from the latch's state: at every strobe both see the same load in the same state
+* (input 0, output 1) whatever the last decision was. A first cut drove NOR latch gates from
+* OP and ON directly; their Miller load depended on the held state, which pulled each
+* decision towards the opposite of the last one by about 0.5 mV at 0.2 V common mode,
+* the same way in both swap polarities, so the average kept it (cmp_offset, tt, nominal).
+* Minimum devices, identical on both sides.
+XIOPP OPB OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOPN OPB OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIONP ONB ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIONN ONB ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XL1P1 Q ONB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XL1P2 Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XL1N1 Q ONB L1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XL1N2 L1 QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XL2P1 QB OPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XL2P2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XL2N1 QB OPB L2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XL2N2 L2 Q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- undo the swap: XB = Q at SWAP = 1, QB at SWAP = 0 (a mux of the latch's two outputs) -----
 * Transmission gates of minimum devices; XB = NOT(decision as V(INP) > V(INN)).

@@ -30,6 +30,13 @@
 *     ff_hot,  code 7 (17 dBm, 2.24 V):       tap 0.60 V, VTH 1.04 V of 1.32, VREP 0.84 V
 *   Every trip lies inside the VTH window (0 to VDD) and inside pa_comp's input range
 *   (PMOS pair: 0 to VDD - 0.45 V).
+*   Measured (benches/detector.py, nominal, 5 ns strobes): tt 22 mV/dB at code 0, error after
+*   calibration 0.21 dB; ff_hot 26 mV/dB, 0.18 dB. OPEN: at ss_cold and ss_hot the searches
+*   do not find the levels (the same fixed decision pattern whatever the power): pa_comp's
+*   nmos input switches most likely stop passing above about 0.35 V at VDD = 1.08 V (probe
+*   at ss_cold: VDET 0.51 V against VREP 0.35 V where the search ended; see pa_comp), and
+*   the PA gave 3.2-12.1 dBm (ss_cold) and -1.3-7.7 dBm (ss_hot) over codes 0-7, below the
+*   levels above.
 * Stress (R4, lv <= 1.45 V): the follower's gate dips to Vg0 - 1.05 t Vpk (harmonics at
 *   -30/-35 dBc add 5%): -0.14 V at ff_hot code 7 while its drain sits at VDD - 0.2 V
 *   (RDD): Vgd 1.26 V. At TM = 0 the drains are pulled to VSS and G has no DC (divider
@@ -56,6 +63,9 @@ XC1 G RFOUT cap_cmim w=10u l=10u
 XC2 G VSS cap_cmim w=14.8u l=14.8u
 
 * --- gate bias: Vg0 = kdiv * VDD, kdiv = 3/8 ------------------------------------------------
+* kdiv = 1/2 was tried against the failure at ss_cold (detector bench, nominal): the searches
+* ended the same steps above Vg0 as before (they do not track the power there: OPEN above), and
+* at tt the error spread over the codes grew from 0.24 to 0.70 dB, so 3/8 stands.
 * rppd divider, 5 : 3 in length at one width (w=1u, 260 ohm/sq): XRDT l=575u (148 kohm) over
 * XRDB l=345u (89 kohm), 237 kohm in all, 5 uA at 1.2 V. Drawn as 8 equal units of l=115u in a
 * common-centroid row; simulated as two (each r3_cmc instance costs simulation time).

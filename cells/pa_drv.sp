@@ -8,7 +8,7 @@
 *   S1P, S1N   stage-1 drains: coil loads to VDD in the top (dev/drv_top.md)
 *   S2P, S2N   stage-2 drains: coil loads to VDD in the top; they resonate the switch
 *              gates through CC2P/CC2N
-*   G1, G2     switch gates of pa_core (DC from VGB through pa_core's 2 kohm); G1 in
+*   G1, G2     switch gates of pa_core (DC from VGB through pa_core's 500 ohm); G1 in
 *              phase with RFIP: INP -> S1P (inverted) -> X2P -> S2P (inverted back) -> G1
 *
 * Topology: two pseudo-differential common-source stages of sg13_hv_nmos (every drain
@@ -17,19 +17,39 @@
 * a virtual ground for the differential drive. Stage gates are biased from VBD through
 * rppd resistors; stage 2 is AC-coupled from stage 1 by cap_cmim.
 *
-* Sizes (first cut; swept by hand at tt with the brief's rough Miller load, see
-* benches/dev/drv_chain.sp; device figures from tables/sg13_hv_nmos.csv, tt, L = 0.45 um):
-*   VBD = 0.86 V at tt puts both stages at about 12 uA/um (gm/ID = 7): class AB, so the
-*   drains' DC current rises with drive; the swing, not the idle current, sets the output.
-*   Stage 2 must lift the switch gate (1200 um, kit gate resistance RGO = 35 ohm per
-*   instance in series with about 1.5 pF, so Q ~ 1 at 2.4 GHz: about 13 mS of real gate
-*   conductance at 0.6 V swing) from about 0.18 to 1.38 V: about 3 mW of gate loss a side.
-*   W2 = 340 um gives the 20 mA peak drain current at the 1.45 V gate peak that stage 1
-*   can reach (tables: about 100 uA/um at VGS 1.45 V, VDS 0.9 V); four instances a side
-*   quarter the per-instance RGO. W1 = 100 um drives stage 2's 0.7 pF gate through CC1.
+* Sizes (second cut, tuned on the whole macro against the real pa_core with
+* benches/dev/drv_pout.sp at tt, ss_cold, ss_hot and ff_hot; device figures from
+* tables/sg13_hv_nmos.csv and tables/sg13_hv_nmos_switch.csv, L = 0.45 um):
+*   VBD (pa_bias, mbd = 24) = 0.90 V at tt, 0.94 V at ss_hot, 0.93 V at ff_hot: both
+*   stages idle near 15 uA/um (tables/sg13_hv_nmos.csv, tt, L=0.45, VGS=0.9: ID/W
+*   15.04 uA/um, gm/ID 6.2): class AB, so each drain's DC current rises with drive and
+*   the swing, not the idle current, sets the output.
+*   The load is pa_core's switch gate: 3000 um of sg13_hv_nmos (60 instances of 50 um),
+*   about 2 fF/um when on (tables: Cgg 1.95 fF/um at VGS 1.2 V), so 3 to 6 pF that
+*   swings unevenly (Cgg doubles above threshold): the gate goes further down than
+*   up. The figure that sets the switch's Ron is the gate's peak: about 1.29 V at ss_hot
+*   up to 1.37 V at ff_hot (benches/dev/drv_pout.sp). The gate's lowest
+*   excursion (R4: >= -0.2 V) is lowest at ff_hot, where VDD = 1.32 V gives the most
+*   swing, and that bounds the drive at every other corner (the swing scales with VDD):
+*   -0.19 V there in steady state (drv_pout), -0.224 V on the vpeak code walk at 0.95 V,
+*   so R4's -0.2 V is not yet met on that bench.
+*   Stage 2: W2 = 6 x 60 um a side: with X2 peaking near 1.7 V it carries about 100 uA/um
+*   (tables, tt, VGS 1.6: 123.9 uA/um at VDS 0.9 V) into the L2 tank; wider (10 x 85 um)
+*   detuned L2 and lost swing; narrower lost ss_hot.
+*   Stage 1: W1 = 150 um, into the 6 nH L1 tank and CC1 = 3.4 pF, which drives stage 2's
+*   0.75 pF gate (360 um x ~2 fF/um) with a divider of 0.8.
+*   Footers (R6): the pseudo-differential pairs draw their current in 2f pulses, so a
+*   tail that is not a low impedance rises and starves its stage: the first-cut 120 um
+*   stage-1 footer (38 ohm) held T1 at 0.29 V mean at ss_hot and the output at 9.4 dBm
+*   (docs/failures.md). Now 600 um (about 7.6 ohm, tables/sg13_hv_nmos_switch.csv, tt,
+*   L=0.45, Ron*W 4566 ohm*um at 1.2 V; T1 about 0.04 V mean) and 1500 um on stage 2
+*   (3 ohm, T2 about 0.07 V mean at tt). Off at 85 C and ff they leak 9.2 pA/um
+*   (switch table, ff_hot, Ioff 9.153 pA/um): 19 nA for 2.1 mm.
 .subckt pa_drv VDD VSS EN VBD INP INN S1P S1N S2P S2N G1 G2
 * EN buffer, hv devices (leakage at 85 C is about 1/500 of an lv device's):
-* ENF drives the footer gates, about 1.2 pF (tables Cgg ~1.7 fF/um at 1.2 V) in 1 ns.
+* ENF drives the footer gates, 2.1 mm, about 3.6 pF (tables Cgg ~1.7 fF/um at 1.2 V):
+* XIb_p, 30 um, about 0.6 kohm (tables/sg13_hv_pmos_switch.csv, ff_hot, L=0.45, Ron*W
+* 1.836e+04 ohm*um at 1.08 V; more at ss) charges it in about 2 ns.
 XIa_n ENB EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XIa_p ENB EN VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XIb_n ENF ENB VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
@@ -37,27 +57,29 @@ XIb_p ENF ENB VDD VDD sg13_hv_pmos w=30u l=0.45u ng=6
 * stage-1 gate bias: 5 kohm rppd from VBD; with the match's 1 pF and the gate, RC ~ 6 ns
 XRB1P VBD INP VSS rppd w=0.5u l=9.3u
 XRB1N VBD INN VSS rppd w=0.5u l=9.3u
-* stage 1: hv, W = 100 um (20 fingers of 5 um)
-XM1P S1P INP T1 VSS sg13_hv_nmos w=100u l=0.45u ng=20
-XM1N S1N INN T1 VSS sg13_hv_nmos w=100u l=0.45u ng=20
-* stage-1 footer: hv 120 um, Ron ~ 38 ohm (tables: Ron*W 4.6 kohm*um at 1.2 V), 2.6 mA tail
-XF1 T1 ENF VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12
-* stage 1 -> stage 2: CC1 = 2 pF cap_cmim (36.5 um square) against stage 2's ~0.7 pF gate
-XCC1P S1P X2P cap_cmim w=36.5u l=36.5u
-XCC1N S1N X2N cap_cmim w=36.5u l=36.5u
-* stage-2 gate bias: 4 kohm rppd from VBD; RC with CC1 and the gate ~ 11 ns
+* stage 1: hv, W = 150 um (30 fingers of 5 um)
+XM1P S1P INP T1 VSS sg13_hv_nmos w=150u l=0.45u ng=30
+XM1N S1N INN T1 VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* stage-1 footer: hv 5 x 120 um, Ron ~ 7.6 ohm (tables: Ron*W 4566 ohm*um at 1.2 V)
+XF1 T1 ENF VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 m=5
+* stage 1 -> stage 2: CC1 = 3.4 pF cap_cmim (47.6 um square) against stage 2's ~0.75 pF gate
+XCC1P S1P X2P cap_cmim w=47.6u l=47.6u
+XCC1N S1N X2N cap_cmim w=47.6u l=47.6u
+* stage-2 gate bias: 4 kohm rppd from VBD; RC with CC1 and the gate ~ 16 ns
 XRB2P VBD X2P VSS rppd w=0.5u l=7.4u
 XRB2N VBD X2N VSS rppd w=0.5u l=7.4u
-* stage 2: hv, 4 x 85 um a side (17 fingers of 5 um each)
-XM2P S2P X2P T2 VSS sg13_hv_nmos w=85u l=0.45u ng=17 m=4
-XM2N S2N X2N T2 VSS sg13_hv_nmos w=85u l=0.45u ng=17 m=4
-* stage-2 footer: hv 600 um, Ron ~ 7.6 ohm, 13 mA tail: about 0.1 V
-XF2 T2 ENF VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15 m=4
-* coupling to the switch gates: CC2 = 8 pF cap_cmim (73 um square). pa_core's switch is
-* 20 instances of 100 um whose gate takes about 4 pF at 2.4 GHz (an ideal 1 V sine drew
-* 62 mA peak, hand-run); the first 2.2 pF divided the stage-2 swing down to +-0.36 V at
-* the gate (12.6 dBm, docs/failures.md), 8 pF passes about 0.7 of it. RC with pa_core's
-* 2 kohm: 16 ns plus the gate's 8 ns (<= 20 ns each).
-XCC2P S2P G1 cap_cmim w=73u l=73u
-XCC2N S2N G2 cap_cmim w=73u l=73u
+* stage 2: hv, 6 x 60 um a side (12 fingers of 5 um each; six instances divide the
+* kit's per-instance gate resistance)
+XM2P S2P X2P T2 VSS sg13_hv_nmos w=60u l=0.45u ng=12 m=6
+XM2N S2N X2N T2 VSS sg13_hv_nmos w=60u l=0.45u ng=12 m=6
+* stage-2 footer: hv 10 x 150 um, Ron ~ 3 ohm, about 25 mA tail at tt: T2 about 0.07 V
+XF2 T2 ENF VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15 m=10
+* coupling to the switch gates: CC2 = 35 pF cap_cmim (152.8 um square). The gate takes
+* 3 to 6 pF (3000 um), so CC2 passes about 0.88 of the S2 swing; with L2 in
+* the top (0.95 nH) the stage-2 tank resonates CC2 in series with the gate. 8 pF into the first-cut
+* 2000 um switch passed about 0.7 and held the gate at 1.28 V peak (13.1 dBm at tt);
+* 20 pF with L2 1.2 to 1.4 nH gained little until the stage-1 footer was widened
+* (docs/failures.md). RC with pa_core's gate bias resistor: see pa_core.
+XCC2P S2P G1 cap_cmim w=152.8u l=152.8u
+XCC2N S2N G2 cap_cmim w=152.8u l=152.8u
 .ends pa_drv

@@ -59,16 +59,22 @@ VIPA VDDPA VDDPA_I 0
 XBIAS VDD_BIAS VSS EN VGB VBD VBN pa_bias
 
 * ---- input match and driver --------------------------------------------------------
-* series cap_cmim 1 pF a side (25.8 um square) and a 12 nH coil across INP-INN
-XCIP RFIP INP cap_cmim w=25.8u l=25.8u
-XCIN RFIN INN cap_cmim w=25.8u l=25.8u
-XLM INP INN coil ind=12n rfrac={coil_rfrac}
+* series cap_cmim 0.475 pF a side (17.8 um square) and a 13.2 nH coil across INP-INN:
+* tuned with the driver (benches/dev/drv_pout.sp) for the most gate swing at ss_hot
+XCIP RFIP INP cap_cmim w=17.8u l=17.8u
+XCIN RFIN INN cap_cmim w=17.8u l=17.8u
+XLM INP INN coil ind=13.2n rfrac={coil_rfrac}
 XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
-* driver loads: stage-1 coils 7.5 nH, stage-2 coils 1.5 nH, from VDD
-XL1P VDD_DRV S1P coil ind=7.5n rfrac={coil_rfrac}
-XL1N VDD_DRV S1N coil ind=7.5n rfrac={coil_rfrac}
-XL2P VDD_DRV S2P coil ind=1.5n rfrac={coil_rfrac}
-XL2N VDD_DRV S2N coil ind=1.5n rfrac={coil_rfrac}
+* driver loads: stage-1 coils 6.0 nH, stage-2 coils 0.95 nH, from VDD. L2 resonates CC2
+* (35 pF) in series with the 3 mm switch gate. 0.95 nH gives the most gate swing at
+* ss_hot, where the output is closest to its limit; 1.15 nH and up lost swing
+* (benches/dev/drv_pout.sp). It also sets the gate's lowest excursion at ff_hot: -0.19 V
+* in steady state (drv_pout), but -0.224 V on the vpeak walk at 0.95 V (R4 asks >= -0.2 V;
+* 1.0 nH gave -0.214 V there): still open
+XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}
+XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
+XL2P VDD_DRV S2P coil ind=0.95n rfrac={coil_rfrac}
+XL2N VDD_DRV S2N coil ind=0.95n rfrac={coil_rfrac}
 
 * ---- output stage, feed and balun ------------------------------------------------
 XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core

@@ -57,3 +57,101 @@ kept, so its figures stand as notes, not as results. Results come from
    table's Cdd (4 fingers) was 7% above a 20-finger hand figure. Cause: shared drain
    diffusions: 0.73 fF/um at 1 finger, 0.48 at 4, 0.46 at 20. Fix: stated in
    tables/README.md; wide switches sit about 4% below the table.
+
+## Driver and bias, second cut (pa_drv, pa_bias, pa_core; block runs in dev/drv.toml)
+
+The runs below are `signoff sim dev/drv.toml BENCH --corner C` on copies of the project
+while tuning (the dev configuration lists the same cells and decks as the sign-off one).
+
+8. **The stage-1 footer starved stage 1.** What failed: 9.4 dBm at ss_hot. Cause: the
+   pair draws its current in 2f0 pulses, and the 38 ohm footer lifted the tail to
+   0.29 V mean. Fix: footers of 600 um (stage 1) and 1500 um (stage 2); ss_hot went to
+   12.3 dBm.
+9. **The gate bias was too slow once CC2 grew.** What failed: wake settled at 215 ns at
+   tt. Cause: 2 kohm into about 41 pF (CC2 35 pF with the gate) is 82 ns, and the
+   0.23 mA VGB branch needed about 270 ns to charge 62 pC. Fix: 500 ohm gate-bias
+   resistors and a VGB branch four times larger at the same current density; wake
+   84 ns (`signoff sim dev/drv.toml wake --corner tt`).
+10. **The bias header starved the VBD mirror at ss_hot.** What failed: VBD fell to
+    0.885 V and cost 0.3 dB at ss_hot. Cause: the 300 um hv pmos header dropped too
+    much once the bias drew more current. Fix: 1200 um.
+11. **A wider coupling cap alone did not raise the gate swing.** What failed: CC2 of
+    20-30 pF moved the gate peak only from 1.28 to 1.30 V, and a wider stage 2
+    (10 x 85 um) detuned L2 and lost power. Cause: the starved footers (8) limited the
+    stage. Fix: footers first, then CC2 35 pF and stage 2 of 6 x 60 um a side.
+12. **A wider switch was not always better.** What failed: at ss_hot 2.0 mm gave
+    12.3 dBm, 2.4 mm 12.6-12.7, 3.0 mm 13.0-13.2 and 3.6 mm 12.7 dBm. Cause: past
+    3 mm the switch's gate takes more of the driver's swing than its lower Ron gives
+    back. Fix: 3.0 mm as 60 instances of 50 um (0.58 ohm of kit gate resistance in
+    all), Cp1 and Cp2 reduced for the larger drain capacitance.
+13. **A hand-designed parallel-circuit class-E network was worse.** What failed: 8 to
+    11 dBm with hd2 near -7 dBc (ideal-gate network deck, tt). Cause: not pursued; the
+    first-cut network searched again around a quarter-scale bank found nothing better.
+    Fix: kept the first-cut network and bank.
+14. **The switch duty sits above 55 %, and the gate dips under -0.2 V at ff_hot.**
+    What failed: duty 56-58 % at tt and 54-58 % at ff_hot, lowest gate -0.224 V at
+    ff_hot (`signoff sim dev/drv.toml vpeak --corner tt,ff_hot --at vdd_pa=0.95`).
+    Cause: the gate's capacitance roughly doubles above threshold, so the swing is
+    squashed above VGB and deep below it; its mean sits at VGB, so the gate spends more
+    than half the cycle above it, whatever the drive. The driver's swing scales with
+    VDD, and ss_hot (1.08 V) needs nearly all of it, so ff_hot (1.32 V) overshoots
+    below ground. Not fixed: setting the gate DC about 0.15 V under the replica's level
+    would centre the duty but lower the gate peak, and ss_hot would fall under 13 dBm.
+    Both rows stand in signoff/pending.
+15. **The code range is short of the plan.** What failed: code 7 over code 0 is 4.4 dB
+    at tt and 3.7 dB at ff_hot (vpeak), against the plan's 6 to 8 dB. Cause: the bank
+    (2, 4, 8 pF a side) was sized against the first-cut switch and network; the 3 mm
+    switch and its larger drain capacitance flattened the over-capacitance curve. Not
+    fixed in this issue: the row code_range stands in signoff/pending.
+
+## Detector and bench
+
+Runs: `signoff sim dev/det.toml BENCH --corner C` (dev/det.toml lists the same five cells;
+its benches are the sign-off benches and an uncalibrated detector run).
+
+16. **The comparator's decisions scattered by +-5 mV.** What failed: at 0.5 V common mode
+    the trips scattered by about 5 mV, and the nominal detector (no mismatch) showed
+    7.5 mV between the two polarities. Cause: ngspice's default reltol of 1e-3 is too
+    loose for mV decisions. Fix: reltol 1e-4 in cmp_offset (1e-5 gives the same trips)
+    and 3e-4 in the detector bench (about +-0.25 mV, 40 % more CPU).
+17. **The old SR latch pulled each decision towards the opposite of the last one.** What
+    failed: 0.5 mV of decision bias at 0.2 V common mode, alike in both polarities, so
+    averaging kept it. Cause: the NOR latch's load on the StrongARM's outputs depended on
+    its held state. Fix: inverters between the StrongARM and a NAND latch.
+18. **The detector does not track the power at ss_cold and ss_hot (open).** What failed:
+    err_db 6.6 dB (ss_cold) and 9.9 dB (ss_hot) nominal, every search following the same
+    decision pattern; cmp_offset 11.3 mV (mean + 3 sigma) at ss_hot. Cause, most likely:
+    pa_comp's nmos-only input and swap switches stop passing above about 0.35 V at
+    VDD = 1.08 V (a probe at ss_cold showed VDET at 0.51 V against VREP at 0.35 V where a
+    search ended). Tried: the follower's gate at VDD/2 (kdiv 1/2): no help at ss, and at
+    tt the error spread over the codes grew from 0.24 to 0.70 dB; reverted. Transmission
+    gates: about 8 mV of decision hysteresis at 0.75 V common mode (tt, nominal), alike in
+    both polarities, cause not found; reverted. To come: pmos switch halves with their
+    own gate timing, checked by cmp_offset at every corner. The rows stand in
+    signoff/pending.
+19. **The first search started before VDET had settled.** What failed: with 20 ns before
+    the first search, code 0 tripped about 50 mV low and the next window saturated.
+    Fix: 40 ns.
+20. **The detector bench is four times over its CPU budget (R8).** What failed: 386 s a
+    sample at tt against 90 s. Cause: the PA costs 0.55 to 0.78 s of CPU per simulated ns,
+    held by truncation error, and a sample needs about 0.45 us. Not fixed
+    (docs/attempts/det_cpu-1..3.md).
+21. **A wider comparator-offset window was needed at ff_hot.** What failed: 2 of 20
+    cmp_offset samples saturated at ff_hot (raw offset beyond +-16 mV; raw sigma 8.7 mV at
+    0.2 V common mode). Fix: 9 bits (+-32 mV); then 0.52 mV, mean + 3 sigma
+    (`signoff sim signoff/osapa24.toml cmp_offset --corner ff_hot --samples 20`).
+
+## Planning notes
+
+22. **The driver brief's stand-in load had gate and drain swapped.** What failed: the first
+    driver bench loaded stage 2 through a stand-in whose gate and drain nodes were
+    exchanged (found while pa_drv was first sized). Cause: an error in the brief written
+    for the block bench. Fix: the driver is now tuned against the real pa_core.
+23. **The R3 planted fault did not lower Pout.** What failed: with the bank's off-state
+    bias removed, Pout at code 7 moved by 0.01 dB (13.234 against 13.247 dBm at ss_hot),
+    not the loss that design-review.md expected. Cause: the floating nodes X clamp on the
+    switch's drain junction, and at code 7 the 2-8 pF units in series with an off switch
+    load the drain little either way. Fix of the test, not the design: the fault is held
+    by the project row bank_off (the bank nodes' lowest voltage at code 7), which falls
+    from +0.31 V to -0.45 V under the fault (`signoff sim signoff/osapa24.toml pout
+    --corner ss_hot`, on the project and on a patched copy).
