@@ -119,8 +119,8 @@ CWCK CLKG VSS 10f
 * ---- small logic of the macro, lv devices at VDD -------------------------------
 * Sizes: minimum-length gates driving tens of fF; 1x inverter (nmos 1 um, pmos 2 um)
 * into 50 fF takes about 100 ps at tt (tables/driver_delay.csv), far inside the
-* enable budget. ENB and Bk drive the bank switches' gates (up to 2.64 mm of hv gate,
-* about 5 pF at VDD): the 4x NOR sets that edge near 2 ns, which the code walk allows.
+* enable budget. ENB and Bk drive the bank switches' gates (up to 1.32 mm of hv gate,
+* about 2.5 pF at VDD): the 4x NOR sets that edge near 1 ns, which the code walk allows.
 .subckt osa_inv A Y VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -98,11 +98,37 @@ while tuning (the dev configuration lists the same cells and decks as the sign-o
     below ground. Not fixed: setting the gate DC about 0.15 V under the replica's level
     would centre the duty but lower the gate peak, and ss_hot would fall under 13 dBm.
     Both rows stand in signoff/pending.
-15. **The code range is short of the plan.** What failed: code 7 over code 0 is 4.4 dB
-    at tt and 3.7 dB at ff_hot (vpeak), against the plan's 6 to 8 dB. Cause: the bank
-    (2, 4, 8 pF a side) was sized against the first-cut switch and network; the 3 mm
-    switch and its larger drain capacitance flattened the over-capacitance curve. Not
-    fixed in this issue: the row code_range stands in signoff/pending.
+15. **The code range was short of the plan.** What failed: code 7 over code 0 was 4.4 dB
+    at tt and 3.7 dB at ff_hot (`signoff run signoff/osapa24.toml`, row code_range),
+    against the plan's 6 to 8 dB. Cause: the bank (2, 4, 8 pF a side) was sized against
+    the first-cut switch and network; the 3 mm switch and its larger drain capacitance
+    flattened the over-capacitance curve. Fix: units of 3.1, 6.2 and 12.4 pF a side with
+    switches half as wide (330, 660, 1320 um); 6.86, 7.28, 7.95 and 6.30 dB at tt,
+    ss_cold, ss_hot, ff_hot, monotonic, smallest step 0.63 dB
+    (`signoff sim dev/drv.toml vpeak --corner C --at vdd_pa=0.95`, docs/attempts/code_range-2.md).
+    Only 0.05 dB of margin at ss_hot.
+15a. **The code range depended strongly on the corner.** What failed: 8.03 dB at ss_hot
+    with larger units alone (docs/attempts/code_range-1.md): each 2 pF cost about 0.55 dB
+    at ff_hot but 1.1 dB at ss_hot. Cause, not confirmed: at ss the bank switch's gate
+    (1.08 V) leaves its Ron no longer small against its unit's reactance, so a unit adds
+    less effective capacitance. Fix: larger units with switches half as wide narrowed the
+    spread (15).
+15b. **A gate DC under the replica's level centred the duty but starved ss_hot.** What
+    failed: a 0.11 V offset gave 50.5-52.75 % duty but 11.53 dBm at ss_hot; 0.05 V with
+    more driver bias gave 12.56 dBm (docs/attempts/duty_high-1.md, -2.md). Cause: at
+    ss_hot the switch runs current-limited (its drain averages 0.44 V while on), so the
+    gate's peak sets the output. Not fixed.
+15c. **A current tail on stage 2 starved ss_hot.** What failed: gating pa_drv's stage-2
+    footer from VBD brought ff_hot's lowest gate to -0.084 V but ss_hot to 12.21 dBm and
+    19.9 % (docs/attempts/gate_low-2.md). Cause: at ss_hot the tail, not VDD, then
+    limits the gate's peak. Not fixed; next: a tail that limits at ff_hot only.
+15d. **A higher-impedance balun did not lift the efficiency.** What failed: with the feed
+    coils refitted, X = 45 ohm gave 13.13 dBm and 23.5 % at ss_hot, X = 52 ohm 12.81 dBm.
+    Likely cause (an estimate, not a run): each drain carries about 4 to 5 pF at code 7
+    (switch 1.2, Cp1 2.05, the off bank units 1.5 to 1.8 pF), far more than a class-E
+    network allows at 2.4 GHz for this switch's current, so the stage runs with a drain
+    peak of only 2.2 to 2.4 times VDDPA and about 40 % drain efficiency. Next: remove Cp1
+    and Cp2 and cut the bank's off capacitance.
 
 ## Detector and bench
 
