@@ -10,7 +10,7 @@ INN = CM + x (the VREP side, which the tester moves through VTH). A tester writt
 (Icarus, through ngspice's d_cosim) runs, for each CM, a successive-approximation search on
 x with SWAP (the macro's POL) held at 0, then one with SWAP held at 1, exactly as the detector
 bench and a production tester do: CLK at 100 MHz (the tester's fastest), x set 5 ns before
-the rising edge, OUT read 4 ns after it. A search keeps a bit when OUT = 1 (x still below
+the rising edge, OUT read 4 ns after it (3 ns after CLK reaches pa_comp: the d_cosim block delays its outputs by 1 ns). A search keeps a bit when OUT = 1 (x still below
 the trip). 9 bits of 0.125 mV from -32 mV: the trip estimate is the middle of the last bin.
 
 OUT = 1 when V(INP) > V(INN) + offset in both polarities, so the trip is x = -offset + e,

@@ -9,22 +9,31 @@ approximation. The two trip levels are averaged (that cancels the comparator's o
 
 True power per code: the fundamental of V(RFOUT) by Fourier over whole RF cycles of that
 code's search window, in the same transient. Detector-derived power: the averaged trip
-level through the detector transfer (cells/pa_det.sp, level plan)
+level through the detector transfer (cells/pa_det.sp, level plan). The follower's gate G
+swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at RFOUT); the follower holds
+VDET at the peak of G less its VGS and its rectification deficit, the replica sits at VTH
+less its VGS, and the comparator trips where they meet:
 
-    P_det = 10 log10( ((Vtrip - Vg0) / t)^2 / (2 * 50 ohm) ) + C_cal      [W -> dBm]
-    Vg0 = KDIV * VDD   (the follower's DC gate: a fixed fraction of VDD, which the tester knows)
-    t   = TAP          (the tap ratio)
+    Vtrip = Vg0 + G_F * t * Vpk - D0
+    P_det = 10 log10( ((Vtrip - Vg0 + D0) / (G_F * t))^2 / (2 * 50 ohm) ) + C_cal   [W -> dBm]
+    Vg0  = KDIV * VDD (the follower's DC gate: a fixed fraction of VDD, which the tester knows)
+    t    = TAP, the capacitive tap ratio
+    G_F, D0: the follower's rectification deficit less the replica's extra VGS, which is
+         nearly proportional to A (G_F) with a small fixed part (D0); both from the block
+         run of pa_det named at their constants below, not fitted to this bench
 
 with C_cal the one calibration constant, set once at typical nominal by
 benches/detector_cal.py and read from benches/detector_cal.txt. Without that file the bench
 fails before it simulates; only the generator runs it with --uncalibrated (C_cal = 0).
 
 Timing (defaults): the PA starts at t = 0 with EN = 1 from its operating point; one strobe
-clears the latch; the first search starts at 40 ns (at 20 ns VDET was still rising: code 0
-tripped 50 mV low); each code step is followed by 10 ns of
-settling; a strobe (search step) takes 5 ns. Code 0: POL = 0 in 6 bits of 4 mV from
-Vg0 + 80 mV; codes 1-7: POL = 0 in 3 bits of 3.5% of the previous code's level above Vg0;
-each code's POL = 1 search: 5 bits about its POL = 0 trip. 67 strobes, about 0.45 us.
+clears the latch; the first search starts at 30 ns (VDET settles from its TM = 1 operating
+point in about 30 ns with the 10 uA follower); each code step is followed by 15 ns of settling
+(the first decision comes 20 ns after the step: VDET settles with 7 ns, cells/pa_det.sp); a
+strobe (search step) takes 10 ns, the plan's 100 MHz CLK. Steps of 3 mV. Code 0: POL = 0 in
+7 bits from Vg0 + 80 mV, POL = 1 in 5 bits of 2 mV about that trip; codes 1-7: POL = 0 in
+4 bits about the predicted level, POL = 1 in 3 bits about the POL = 0 trip plus the last
+code's polarity difference (the plan at STEP, BITS0, BITS1 below). 62 strobes, 0.76 us.
 .options reltol=3e-4 in this deck: with ngspice's default (1e-3) the comparator's decisions
 scatter by +-5 mV (docs/failures.md); 3e-4 leaves +-0.25 mV, 1e-4 none but costs 40% more.
 
@@ -58,26 +67,37 @@ CAL_FILE = ROOT / "benches" / "detector_cal.txt"
 
 # Detector transfer (cells/pa_det.sp, level plan).
 KDIV = 3.0 / 8.0        # follower DC gate = KDIV * VDD (divider of 8 equal units, 3 below)
-TAP = 0.27              # tap ratio C1 / (C1 + C2 + Cpar)
+TAP = 0.293             # tap ratio C1 / (C1 + C2 + Cpar): half peak-to-peak at G over the sine's peak
+                        # at RFOUT (dev/det_transfer.sp, tt, 0.9 to 2.0 V: 0.291 to 0.294; the
+                        # follower's gate capacitance is not linear)
+G_F = 0.90              # the follower's peak gain and the fixed part of its deficit: least-squares
+D0 = 0.0040             # line through dev/det_transfer.sp's four trips (tt; A = 0.26 to 0.59 V at
+                        # G; fit 0.8975 and 4.0 mV): Vtrip - Vg0 = G_F * A - D0 within +-0.9 mV (0.03 dB)
 RLOAD = 50.0            # load of RFOUT
 F0 = 2.4e9              # RF frequency
 
 # Tester timing and search plan (times in ps).
-T_STROBE = 5_000        # one search step (default; --strobe-ns): VTH set, CLK up at +T/2, CMPO read
-                        # at +0.9 T, CLK down at +T. 5 ns (200 MHz) keeps a sample's transient near
-                        # 0.4 us; the comparator samples for T/2 = 2.5 ns (1 ns needed at worst,
-                        # cells/pa_comp.sp) and VREP slews 100 mV/ns (cells/pa_det.sp).
+T_STROBE = 10_000       # one search step (default; --strobe-ns): VTH set, CLK up at +T/2, CMPO read
+                        # at +0.9 T, CLK down at +T. 10 ns: the plan's CLK maximum, 100 MHz
+                        # (architecture.md, ports); the part is not specified faster, so the bench
+                        # does not strobe faster (5 ns halves the transient: --strobe-ns 5, dev only).
+                        # VREP slews 100 mV/ns (cells/pa_det.sp) and settles within T/2.
 DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV
 DAC_BITS = 12
+STEP = 6                # the search step, 6 LSB = 3 mV (0.1 dB at 30 mV/dB), in both polarities
 X0_LO = 0.08            # code 0: window from Vg0 + 80 mV (level plan: code 0 at 0.14 V or more)
-BITS_C0, STEP_C0 = 6, 8 # code 0, POL = 0: 6 bits of 8 LSB (4 mV): Vg0 + 80 to 336 mV
-BITS0 = 3               # codes 1-7, POL = 0: 3 bits of 3.5% of the previous code's level above
-                        # Vg0 (0.3 dB), from one step below that level to 1.9 dB above it
-BITS1 = 5               # POL = 1: 5 bits about the POL = 0 trip, half-window 16 steps >= that trip's
-                        # half step plus twice a 15 mV raw comparator offset (pa_comp's raw offset is
-                        # 4.9 mV sigma at 0.2 V common mode: cmp_offset, tt, 20 samples); steps of
-                        # 2 mV or more. The two polarities' trips are averaged, so each step counts
-                        # half: the averaged level is within (step0 + step1) / 4 of the true one.
+BITS_C0 = 7             # code 0, POL = 0: 7 bits of 3 mV, Vg0 + 83 to 461 mV (effective window)
+BITS1_C0, STEP1_C0 = 5, 4   # code 0, POL = 1: 5 bits of 2 mV about its POL = 0 trip: +-30 mV covers
+                        # twice a 15 mV raw comparator offset (pa_comp's raw offset is 4.9 mV sigma at
+                        # 0.2 V common mode: cmp_offset, tt, 20 samples) and the POL = 0 half step
+BITS0 = 4               # codes 1-7, POL = 0: 4 bits of 3 mV centred on the predicted level: the last
+                        # trip plus the last step scaled by the level (equal steps in dB); code 1:
+                        # the last trip plus 0.6 dB. Effective window +-21 mV about the prediction.
+BITS1 = 3               # codes 1-7, POL = 1: 3 bits of 3 mV centred on this code's POL = 0 trip plus
+                        # the last code's POL = 1 less POL = 0 difference (the comparator's offset
+                        # moves little from one code's common mode to the next): +-9 mV effective.
+                        # The averaged level is within (3 + 3) / 4 = 1.5 mV of the two trips' mean
+                        # (code 0: 1.25 mV). A search that ends at a window edge fails the run.
 
 
 def tester_verilog(vdd, first_ps, settle_ps, strobe_ps):
@@ -92,7 +112,7 @@ module det_tester(cmpo, clk, pol, code, dac);
   output reg clk, pol;
   output reg [2:0] code;
   output reg [{DAC_BITS - 1}:0] dac;
-  integer k, b, r, lo, trial, prev, t0, win, bits, step;
+  integer k, b, r, lo, trial, t0, t1, d01, prev, prev2, pred, bits, step, win;
   task search;   // SAR over bits of step from lo, with POL held
     begin
       r = 0;
@@ -118,23 +138,30 @@ module det_tester(cmpo, clk, pol, code, dac);
         #({settle_ps});
       end
       win = $time;
+      // POL = 0
       pol = 0;
+      step = {STEP};
       if (k == 0) begin
-        bits = {BITS_C0}; step = {STEP_C0}; lo = {lo0};
+        bits = {BITS_C0}; lo = {lo0};
       end else begin
-        bits = {BITS0}; step = (35 * (prev - {vg0}) + 500) / 1000;
-        if (step < 4) step = 4;
-        lo = prev - step;
+        if (k == 1) pred = prev + ((prev - {vg0}) * 72 + 500) / 1000;      // + 0.6 dB
+        else pred = prev + ((prev - prev2) * (prev - {vg0}) + (prev2 - {vg0}) / 2) / (prev2 - {vg0});
+        bits = {BITS0}; lo = pred - {2 ** (BITS0 - 1)} * step - step / 2;
       end
       search;
       t0 = lo + r * step + step / 2;
+      // POL = 1
       pol = 1;
-      step = (118 + step + 31) / 32;
-      if (step < 4) step = 4;
-      lo = t0 - {2 ** (BITS1 - 1)} * step;
-      bits = {BITS1};
+      if (k == 0) begin
+        bits = {BITS1_C0}; step = {STEP1_C0}; lo = t0 - {2 ** (BITS1_C0 - 1)} * step - step / 2;
+      end else begin
+        bits = {BITS1}; lo = t0 + d01 - {2 ** (BITS1 - 1)} * step - step / 2;
+      end
       search;
-      prev = (t0 + lo + r * step + step / 2) / 2;
+      t1 = lo + r * step + step / 2;
+      d01 = t1 - t0;
+      prev2 = prev;
+      prev = t0;
       $display("WIN %0d %0d %0d", k, win, $time);
     end
   end
@@ -143,7 +170,7 @@ endmodule
 
 
 def t_stop_s(first_ps, settle_ps, strobe_ps):
-    strobes = BITS_C0 + BITS1 + 7 * (BITS0 + BITS1)
+    strobes = 1 + BITS_C0 + BITS1_C0 + 7 * (BITS0 + BITS1)
     return (first_ps + 7 * settle_ps + strobes * strobe_ps + 2_000) * 1e-12
 
 
@@ -226,8 +253,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--include", action="append", default=None,
                         help="macro file to include, relative to the project root (repeatable)")
-    parser.add_argument("--first-ns", type=float, default=40, help="time before the first search")
-    parser.add_argument("--settle-ns", type=float, default=10, help="wait after each code step")
+    parser.add_argument("--first-ns", type=float, default=30, help="time before the first search")
+    parser.add_argument("--settle-ns", type=float, default=15, help="wait after each code step")
     parser.add_argument("--strobe-ns", type=float, default=T_STROBE / 1e3, help="one search step")
     parser.add_argument("--options", default=".options reltol=3e-4",
                         help="an .options line for this bench's deck (default: reltol=3e-4; with "
@@ -287,9 +314,9 @@ def main():
         vtrip[k] = 0.5 * (levels[0] + levels[1])
         offset = max(offset, 0.5 * abs(levels[0] - levels[1]))
         p_true[k] = fundamental_dbm(t, v, *windows[k])
-        swing = (vtrip[k] - vg0) / TAP
+        swing = (vtrip[k] - vg0 + D0) / (G_F * TAP)     # Vpk at RFOUT (transfer above)
         if swing <= 0:
-            sys.exit(f"detector: code {k} trips at {vtrip[k]:.4f} V, not above Vg0 = {vg0:.4f} V")
+            sys.exit(f"detector: code {k} trips at {vtrip[k]:.4f} V, not above Vg0 - D0 = {vg0 - D0:.4f} V")
         p_raw[k] = 10 * math.log10(swing * swing / (2 * RLOAD) / 1e-3)
         p_det[k] = p_raw[k] + c_cal
 

@@ -13,35 +13,42 @@
 *   VDET  detector output (hold capacitor)          VREP  replica output
 *
 * Level plan (written at VDD = 1.08 V, -40 C; R7). With G the follower gate:
-*   G = Vg0 + t * v(RFOUT),  Vg0 = kdiv * VDD,  kdiv = 3/8,  t = C1 / (C1 + C2 + Cpar) = 0.27
+*   G = Vg0 + t * v(RFOUT),  Vg0 = kdiv * VDD,  kdiv = 3/8,  t = C1 / (C1 + C2 + Cpar) = 0.29
 *   VDET = peak of G less the follower's VGS and its rectification deficit; VREP = VTH less VGS.
-*   The trip VTH = Vg0 + g * t * Vpk(RFOUT), g about 0.90: the deficit grows nearly in
-*   proportion to the amplitude because the replica runs at 4 times the current density of
-*   the detector follower (sinks in a 1:4 ratio, equal followers). With that ratio the
-*   deficit's weak-inversion part (about n*kT/q*ln(...)) and the replica's extra VGS,
-*   n*kT/q*ln(4), are both PTAT and cancel near A = 0.25 V at the tap: hand sweep, W=20u
-*   L=1u, 2.5/10 uA, tap amplitude 0.16 to 0.6 V, tt/ss/ff at -40/27/85 C: the gain g
-*   stays within 0.896 to 0.93 (+-0.15 dB) over all of them, against 0.55 to 0.80 with
-*   equal currents (2 dB from code 0 to 7 and 0.5 dB from -40 to 85 C).
-*   Levels (t = 0.27, g = 0.9):
+*   The trip VTH = Vg0 + g * t * Vpk(RFOUT) - D0, g about 0.90, D0 a few mV: the deficit grows
+*   nearly in proportion to the amplitude because the replica runs at 4 times the current
+*   density of the detector follower (equal currents, the replica a quarter of the width).
+*   With that ratio the deficit's weak-inversion part (about n*kT/q*ln(...)) and the
+*   replica's extra VGS, n*kT/q*ln(4), are both PTAT and cancel near A = 0.25 V at the tap
+*   (first cut, hand sweep at 2.5/10 uA and equal widths, tt/ss/ff at -40/27/85 C: g within
+*   0.896 to 0.93, against 0.55 to 0.80 with equal densities). This cut, 10/10 uA at
+*   40u/10u (dev/det_transfer.sp, tt, sine at RFOUT 0.9 to 2.0 V): t 0.291 to 0.294 (the
+*   follower's gate capacitance is not linear), g 0.887 to 0.894, and the line
+*   Vtrip - Vg0 = 0.90 * A - 4.0 mV holds within +-0.9 mV (benches/detector.py's transfer).
+*   Levels (planned with t = 0.27, g = 0.9; this cut's t * g = 0.26):
 *     ss_cold, code 0 (5.5 dBm, 0.60 V peak): tap 0.16 V, VTH trip 0.54 V, VREP 0.20 V,
 *                                             17 mV per dB (>= 15)
 *     ss_cold, code 7 (13.5 dBm, 1.50 V):     tap 0.40 V, VTH 0.77 V, VREP 0.43 V
 *     ff_hot,  code 7 (17 dBm, 2.24 V):       tap 0.60 V, VTH 1.04 V of 1.32, VREP 0.84 V
 *   Every trip lies inside the VTH window (0 to VDD) and inside pa_comp's input range
 *   (PMOS pair: 0 to VDD - 0.45 V).
-*   Measured (benches/detector.py, nominal, 5 ns strobes): tt 22 mV/dB at code 0, error after
-*   calibration 0.21 dB; ff_hot 26 mV/dB, 0.18 dB. OPEN: at ss_cold and ss_hot the searches
-*   do not find the levels (the same fixed decision pattern whatever the power): pa_comp's
-*   nmos input switches most likely stop passing above about 0.35 V at VDD = 1.08 V (probe
-*   at ss_cold: VDET 0.51 V against VREP 0.35 V where the search ended; see pa_comp), and
-*   the PA gave 3.2-12.1 dBm (ss_cold) and -1.3-7.7 dBm (ss_hot) over codes 0-7, below the
-*   levels above.
+*   Measured (benches/detector.py --uncalibrated, nominal, 100 MHz strobes, PA of commit
+*   cf92c2d, pa_comp of 7f80eb5; error after a code-7 calibration at tt): tt 29.5 mV/dB at
+*   code 0, error 0.37 dB (codes 0-6 read 0.2-0.37 dB high), 3.0 mV between the polarities;
+*   ff_hot 27.5 mV/dB, error 0.62 dB (code 7 low). Most of what is left is the harmonics at
+*   RFOUT (design review R2): the follower reads the positive peak, and the peak over the
+*   fundamental at G falls from 0.99-1.01 (codes 0-5) to 0.95 at code 7 at tt (HD2 -21.6,
+*   HD3 -23.8 dBc) and from 0.98 to 0.90 at ff_hot (HD2 -20.2 dBc): 0.33 and 0.74 dB.
+*   pa_det alone (dev/det_transfer.sp) at ss_cold, sine 0.45 to 1.5 V: g 0.884 to 0.907, the
+*   trip 0.52 to 0.80 V, VDET and VREP 0.16 V at the lowest. OPEN: ss_cold and ss_hot on
+*   the macro not run in this cut (pa_comp's input switches at VDD = 1.08 V, see pa_comp).
 * Stress (R4, lv <= 1.45 V): the follower's gate dips to Vg0 - 1.05 t Vpk (harmonics at
-*   -30/-35 dBc add 5%): -0.14 V at ff_hot code 7 while its drain sits at VDD - 0.2 V
-*   (RDD): Vgd 1.26 V. At TM = 0 the drains are pulled to VSS and G has no DC (divider
-*   off), so G swings about 0 V with no junction on it (MIM plates, gate, poly resistor).
-* Current at TM = 1 (tt): 2.5 (detector) + 10 (replica) + 5 (divider) = 17.5 uA (<= 50).
+*   -30/-35 dBc add 5%): -0.19 V at ff_hot code 7 (t = 0.29) while its drain sits at
+*   VDD - 0.27 V (RDD and XSWF, hand figure): Vgd 1.24 V (detector bench probe, ff_hot:
+*   G from -0.10 to 1.03 V over the run). At TM = 0 the drains are pulled to VSS and G has
+*   no DC (divider off), so G swings about 0 V with no junction on it (MIM plates, gate,
+*   poly resistor).
+* Current at TM = 1 (tt): 10 (detector) + 10 (replica) + 5 (divider) = 25 uA (<= 50).
 *
 .subckt pa_det VDD VSS TM VBN RFOUT VTH VDET VREP
 
@@ -53,12 +60,14 @@ XMIP TMB TM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- capacitive tap of RFOUT -------------------------------------------------------------
-* C1 150 fF (10x10 um): its series load on RFOUT with C2 is about 110 fF (-j600 ohm at
-* 2.4 GHz, 12x the 50 ohm load). MINUS (bottom plate) on RFOUT so the bottom-plate
-* parasitic sits on the low-impedance node, not on G.
-XC1 G RFOUT cap_cmim w=10u l=10u
-* C2 330 fF (14.8x14.8 um): with the follower's gate and the bias resistor (about 70 fF,
-* hand AC run) t = 150/(150+330+70) = 0.27: 0.27 x 0.6 V at ss code 0 gives 17 mV/dB.
+* C1 175 fF (10.8x10.8 um): its series load on RFOUT with C2 is about 120 fF (-j550 ohm at
+* 2.4 GHz, 11x the 50 ohm load). MINUS (bottom plate) on RFOUT so the bottom-plate
+* parasitic sits on the low-impedance node, not on G. 10.8 um (was 10) brings t back to
+* 0.29 with the wider follower (40 um: t fell to 0.26 with 10 um).
+XC1 G RFOUT cap_cmim w=10.8u l=10.8u
+* C2 330 fF (14.8x14.8 um): with the follower's gate and the bias resistor (about 90 fF with
+* the 40 um follower) t = 0.29 (dev/det_transfer.sp): 0.29 x 0.9 x 0.6 V at ss code 0 gives
+* 18 mV/dB.
 * The parasitic is 13% of the node, so the MIM corners (+-10%) move t by +-1.2%.
 XC2 G VSS cap_cmim w=14.8u l=14.8u
 
@@ -88,43 +97,53 @@ XPNB VBN TM NB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- drain supply of both followers ----------------------------------------------------------
-* One switch for both drain resistors: w=2u l=0.5u, 3.7 kohm (tables/sg13_lv_pmos_switch.csv,
-* ss_cold, L=0.5: 7432 ohm*um): 46 mV at 12.5 uA, common to both drains.
+* One switch and one drain node DD for both followers: w=2u l=0.5u, 3.7 kohm
+* (tables/sg13_lv_pmos_switch.csv, ss_cold, L=0.5: 7432 ohm*um): 46 mV at 12.5 uA.
 XSWF DS TMB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* RDD 10 kohm (rhigh w=0.5u l=3.0u: 3.24 kohm/um + 0.3 kohm) drops 0.2 V at the 20 uA of both
+* followers (stress margin, above); CDD 1 pF (two 0.5 pF units) feeds the follower's peak current.
+* The drains are one node on purpose: a follower at 0.125 uA/um moves its source by about 0.1 of
+* any drain step (block run, tt: VDET rose 18 mV while a separate 80 kohm / 0.5 pF drain, 40 ns,
+* recovered 180 mV from the charging of CH), and the replica on the same node moves alike, so
+* the trip does not see it; and DD's time constant is 10 ns, not 40 ns.
+* XSWF drops 74 mV at 20 uA (ss_cold), so DD sits at VDD - 0.27 V.
+* Pulled to VSS at TM = 0 (XPDD) so the followers hold no voltage while G swings.
+XRDD DS DD VSS rhigh w=0.5u l=3.0u
+XCDD DD VSS cap_cmim w=18.3u l=18.3u
+XCDR DD VSS cap_cmim w=18.3u l=18.3u
+XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- detector follower ---------------------------------------------------------------------
-* Drain DD: DS through RDD 80 kohm, decoupled by CDD; RDD drops 0.2 V at 2.5 uA
-* (stress margin above), CDD 0.5 pF feeds the follower's peak current (ripple 2 mV).
-* Pulled to VSS at TM = 0 (XPDD) so the follower holds no voltage while G swings.
-XRDD DS DD VSS rhigh w=0.5u l=24.6u
-XCDD DD VSS cap_cmim w=18.3u l=18.3u
-XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* MF: w=20u l=1u ng=2 at 2.5 uA: 0.125 uA/um, weak inversion (tables/sg13_lv_nmos.csv, tt,
+* MF: w=40u l=1u ng=4 at 10 uA: 0.25 uA/um, weak inversion (tables/sg13_lv_nmos.csv, tt,
 * L=1: ID/W 0.12 uA/um at VGS 0.2 V, gm/ID 28) so the deficit follows kT/q; Vt sigma
-* 3.9 mV*um/sqrt(20 um2) = 0.87 mV. Cgg about 3 fF/um at that bias: 60 fF on G, most of it
-* bootstrapped while it conducts.
-XMF DD G VDET VSS sg13_lv_nmos w=20u l=1u ng=2
-* CH: 1 pF hold capacitor (25.8x25.8 um): droop 2.5 mV/ns (discharges an overshoot of 100 mV
-* in 40 ns), ripple 2.5 uA x 417 ps / 1 pF = 1 mV.
+* 3.9 mV*um/sqrt(40 um2) = 0.62 mV. 10 uA (was 2.5) for settling: after a code step VDET
+* settles with about CH * n*kT/q / I; at 2.5 uA it took 17 ns (block run, tt: 5 mV of a
+* 17.5 mV step still missing 20 ns after it), which the 10-20 ns code windows of a
+* 100 MHz tester cannot wait for; at 10 uA 7 ns (0.8 mV left after 20 ns).
+XMF DD G VDET VSS sg13_lv_nmos w=40u l=1u ng=4
+* CH: 1 pF hold capacitor (25.8x25.8 um), ten times the comparator's sampling capacitor.
+* Droop 10 mV/ns; ripple on VDET 19.5 mV peak to peak at tt, code 0 (block run): 4 mV of
+* discharge and the rest the gate's swing through the follower's Cgs. The tester strobes
+* at whole RF cycles, so the comparator samples it at one phase: an offset that the
+* transfer's D0 and the calibration hold.
 XCH VDET VSS cap_cmim w=25.8u l=25.8u
-* Detector sink: 4 copies of the pa_bias diode (w=2u l=1u) in series = 10 uA / 4 = 2.5 uA.
-* Separate instances: each carries its own mismatch draw (3.3% a unit, 1.6% the stack).
+* Detector sink: 4 copies of the pa_bias diode (w=2u l=1u), 2 parallel branches of 2 in
+* series = 10 uA. Separate instances: each carries its own mismatch draw (3.3% a unit,
+* 1.6% the four).
 XMS1 VDET NB S1 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS2 S1 NB S2 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS3 S2 NB S3 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS2 S1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS3 VDET NB S3 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMS4 S3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * --- replica follower ------------------------------------------------------------------------
-* The same follower at 4 times the current; RDR = RDD / 4 so its drain sits at the same
-* VDD - 0.2 V. No hold capacitor: VREP must follow VTH within a strobe (10 ns).
-XRDR DS DR VSS rhigh w=0.5u l=6.08u
-XCDR DR VSS cap_cmim w=18.3u l=18.3u
-XPDR DR TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMR DR VTH VREP VSS sg13_lv_nmos w=20u l=1u ng=2
+* The detector's follower at a quarter of its width and the same current (4 times the
+* density, 1 uA/um), on the detector's drain node DD. Vt sigma 3.9/sqrt(10) = 1.23 mV.
+* No hold capacitor: VREP must follow VTH within a strobe (10 ns).
+XMR DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
 * CR: 100 fF on VREP: takes the comparator's kickback (against 1 pF on VDET) and still
 * slews at 10 uA / 100 fF = 100 mV/ns when VTH steps down.
 XCR VREP VSS cap_cmim w=8.2u l=8.2u
-* Replica sink: 2 parallel branches of 2 series copies = 10 uA (1:4 against the detector).
+* Replica sink: 2 parallel branches of 2 series copies = 10 uA, as the detector's.
 XMR1 VREP NB R1 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMR2 R1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMR3 VREP NB R3 VSS sg13_lv_nmos w=2u l=1u ng=1

@@ -181,3 +181,51 @@ its benches are the sign-off benches and an uncalibrated detector run).
     by the project row bank_off (the bank nodes' lowest voltage at code 7), which falls
     from +0.31 V to -0.45 V under the fault (`signoff sim signoff/osapa24.toml pout
     --corner ss_hot`, on the project and on a patched copy).
+24. **An on bank unit's node swings to -0.5 V (open).** What failed: with the resized bank,
+    the lowest settled bank-node voltage over codes 0-7 is -0.50 V at tt and 0.95 V, and
+    -0.59 V over the whole walk (`signoff sim signoff/osapa24.toml vpeak --corner tt --at
+    vdd_pa=0.95`, bank_node_min_settled_v, bank_node_min_v). Cause: the halved bank
+    switches' Ron (about 2.5 to 4 ohm for 1320 um at VGS 1.2 V, tables/sg13_hv_nmos_switch.csv)
+    is no longer small against the 12.4 pF unit's 5.3 ohm, so the RF current swings X on
+    an on unit by about half a volt; the switch then conducts in reverse through its
+    channel and its drain junction. The off units (R3, row bank_off) stay above +0.19 V.
+    Not fixed: it costs efficiency at the low codes and is looked at with the drawn core.
+
+## Detector, second cut (pa_det, benches/detector.py; dev/det.toml runs on copies)
+
+25. **The low codes read about 1 dB low at tt after calibration.** What failed: errors of
+    0.7 to 1.17 dB at codes 0-5 (`python3 benches/detector_cal.py`'s run, second-cut PA).
+    Cause: a probe run showed VREP 52 mV above VDET where code 7's search ended (code 6:
+    28 mV; codes 0-4 within 3 mV): pa_comp could not compare above about 0.6 V at
+    VDD 1.2 V, which also made a 36 mV gap between the polarities' trips. Fix in pa_det:
+    VDET and VREP about 60 mV lower, inside the comparator's range at tt; the comparator
+    itself is entry 18.
+26. **VDET was still rising through each code's window.** What failed: 0.2 to 0.3 mV/ns
+    50 ns after a code step. Cause: the follower's drain, fed through 80 kohm with 0.5 pF
+    (40 ns), dropped about 0.25 V while the hold capacitor charged, and the follower at
+    2.5 uA settled in about 17 ns. Fix: one shared drain node for both followers at
+    10 kohm and 1 pF (10 ns), so the replica moves with the detector, and 10 uA in the
+    follower (about 7 ns).
+27. **The first decisions after a code step were wrong.** What failed: codes 1, 3 and 4
+    off by 20 to 36 mV. Cause: decisions while VDET settled. Fix: 26, and the first
+    decision 20 ns after the step.
+28. **A 200 MHz search saturated at code 5.** What failed: the level read 10 mV low 22 ns
+    after a 1 dB step (tt, 541 s). Fix: the bench strobes at 100 MHz, the plan's CLK.
+29. **The transfer assumed a tap ratio of 0.27 and a purely proportional loss.** Cause:
+    the tap is 0.29 and the rectification loss has a fixed part. Fix: the transfer
+    Vtrip = Vg0 + G_F t Vpk - D0 with t = 0.293, G_F = 0.90 and D0 = 4.0 mV from the block
+    bench dev/det_transfer.sp (pa_det alone, four sine amplitudes), not fitted to the
+    detector bench; the one calibration constant stays.
+30. **Harmonics at RFOUT bias the peak detector (open, R2).** What failed: the peak over
+    the fundamental at the follower's gate falls from about 1.0 at codes 0-5 to 0.95 at
+    code 7 at tt (HD2 -21.6 dBc, HD3 -23.8 dBc) and to 0.90 at ff_hot (HD2 -20.2 dBc):
+    0.33 and 0.74 dB, against 0.2 dB of the budget. Cause: the balun alone passes the
+    class-E harmonics (R2). Not fixed: an RC pole at f0 in the tap narrowed the spread
+    offline on recorded RFOUT but depends on the harmonics' phase; the fix belongs at the
+    load (a trap, R2).
+31. **The detector bench costs about 890 s of CPU a sample at 100 MHz.** What failed: R8's
+    90 s. Cause: 89 % of the CPU is device-model evaluation at a time step near 2.8 ps;
+    at about 1.15 s per simulated ns, 90 s covers about 80 ns, less than one code's two
+    searches at 100 MHz. Looser trtol, more Newton iterations and fewer breakpoints gave
+    nothing; trapezoidal integration saved 32 % but is not checked against the
+    comparator's decisions. Not fixed.
