@@ -38,7 +38,39 @@ finds the VTH trip level in both polarities and averages them (doc/design_review
 
 ## Results
 
-RESULTS
+Schematic (the core is not drawn yet), nominal devices unless a row takes mismatch. Every
+figure below comes from one whole sign-off run, `signoff run signoff/osapa24.toml` (through
+`make test` in `.ci/run` on a clean clone, 2026-12-22), at the corner named, except where
+the row says otherwise. The verdict of that run was SIGNOFF OPEN: what is not met stands in
+`signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| pout (dBm, code 7) | >= 13 | 16.04 | 15.74 | 13.41 | 16.29 | met |
+| pae (%) | >= 22 | 29.4 | 31.2 | 22.9 | 27.6 | met |
+| pdc (mW, tt) | <= 150 | 133.7 | - | - | - | met |
+| wake (ns) | <= 200 | 85.0 | 132.5 | 148.8 | 65.4 | met |
+| ipd (uA, ff_hot) | <= 2 | - | - | - | 0.88 | met |
+| vds_peak (V, at 0.95 V) | <= 3.7 | 2.17 | 2.15 | 1.79 | 2.24 | met |
+| hd3 (dBc, stretch) | <= -35 | -23.6 | -23.6 | -25.4 | -23.9 | missed (stretch) |
+| pae_typical (%, stretch) | >= 35 | 29.4 | - | - | - | missed (stretch) |
+| det_err (dB, 20 samples) | <= 1.5 | 0.60 nominal | not run | not run | not run | pending: not in the sign-off run (CPU); see below |
+| model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
+| project: hv_stress (V) | <= 3.7 | 2.45 | 2.27 | 2.12 | 2.64 | met |
+| project: lv_stress (V) | <= 1.45 | 1.36 | 1.24 | 1.14 | 1.41 | met |
+| project: duty_low (%) | >= 45 | 56.3 | 56.3 | 54.2 | 54.2 | met |
+| project: duty_high (%) | <= 55 | 58.3 | 58.3 | 56.3 | 58.3 | missed (pending) |
+| project: gate_low (V) | >= -0.2 | -0.17 | -0.04 | +0.04 | -0.25 | missed at ff_hot (pending) |
+| project: bank_off (V) | >= -0.2 | 0.22 | 0.20 | 0.28 | 0.23 | met |
+| project: code_range (dB) | 6 to 8 | 6.86 | 7.29 | 7.96 | 6.29 | met |
+| project: cmp_offset (mV, 20 samples) | <= 1 | 1.03 | 0.32 | 0.53 | 1.93 (19 samples) | missed at tt, ff_hot (pending) |
+
+det_err: the detector bench runs from `dev/det.toml` (`make mc`), not in the sign-off run:
+one sample costs about 900 s of CPU. Its 0.60 dB is the calibration run's error after the
+committed calibration (`python3 benches/detector_cal.py`, tt, nominal). cmp_offset: mean + 3 sigma of the
+20 samples of each corner, read from that run's per-sample logs; the run itself reports the
+row as an error, since at ff_hot sample 11's search ran out of its +-32 mV window; the
+ff_hot figure is 1.93 mV, of the other 19 samples.
 
 ## Set up and run
 
@@ -67,7 +99,20 @@ machine, and runs `make test`.
 
 ## CPU time of one run of each bench
 
-CPUTIME
+User CPU seconds of one `signoff sim` of each bench, measured with `/usr/bin/time` on this
+8-core machine (one ngspice thread a run) after the second-cut driver:
+
+| bench | corner | CPU s | plan (R8) |
+|---|---|---|---|
+| pout | tt | 46 | <= 60 |
+| wake | tt | 115 | <= 60 (over) |
+| pdown | ff_hot | 50 | - |
+| vpeak | tt, 0.95 V | 108 | <= 240 |
+| cmp_offset | one sample, tt to ff_hot | 41 to 55 | - |
+| detector | one sample, tt | about 890 (1065 in the calibration run, on a loaded machine) | <= 90 (over) |
+
+One whole `signoff run signoff/osapa24.toml` (without the detector bench) took 27 min 45 s of wall
+time on 8 cores (147 min of user CPU), through `.ci/run` on a clean clone, the planted faults included.
 
 ## Files
 

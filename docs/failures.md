@@ -229,3 +229,33 @@ its benches are the sign-off benches and an uncalibrated detector run).
     searches at 100 MHz. Looser trtol, more Newton iterations and fewer breakpoints gave
     nothing; trapezoidal integration saved 32 % but is not checked against the
     comparator's decisions. Not fixed.
+
+## Comparator, second cut (pa_comp; cmp_offset bench in dev/det.toml, copies)
+
+32. **The nmos switches and the pmos pair ran out of headroom at VDD 1.08 V.** What
+    failed: cmp_offset 11.3 mV at ss_hot; the detector did not track at ss (entry 18).
+    Cause: the nmos-only switches stop passing above about 0.45 V at ss_cold (17, 41 and
+    181 kohm um at 0.55, 0.6 and 0.65 V); the pmos pair at VDD - 0.45 V had 0.45 V of gate
+    drive, took 4.3 ns to decide at ss_hot and never decided at ss_cold; the bench read
+    OUT 3 ns after CLK reached the comparator and so read the previous decision (the
+    "hysteresis" of 8 to 16 mV, alike in both polarities, that the first transmission-
+    gate trial showed). Fix: transmission-gate swap and sampling gates, and a level shift
+    of about 0.42 V on the pair's gates after sampling; the comparator resolves 0.15 V to
+    VDD - 0.3 V (2.8 ns for 1 mV at ss_cold, 0.78 V). cmp_offset 0.32 mV at ss_cold and
+    0.53 mV at ss_hot (docs/attempts/cmp_offset-2.md).
+33. **The first level shift was too large, then too small.** 0.58 V took the gates to
+    -0.43 V; 0.27 V left VDD - 0.3 V undecided at ss_cold. Fix: 0.42 V.
+34. **The shift's plate raced the sampling gates.** PL fell 25 ps before CSB rose at
+    ss_cold. Fix: PL = NAND(CK4, CSB), an interlock.
+35. **A logic loop failed the operating point.** CS = NOR(CLK, not TK) closed a loop
+    through CSB, PL and TK; 2 of 20 ss_cold samples stopped with 'timestep too small'.
+    Fix: CS from an inverter chain; 20 of 20 ran.
+36. **What is left after averaging grows with the raw offset (open).** What failed:
+    cmp_offset 1.03 mV at tt and 1.90 mV at ff_hot (docs/attempts/cmp_offset-2.md).
+    Likely cause, not confirmed: the tester moves only INN, so at the two polarities'
+    trips the pair's common mode differs by twice the offset, and the raw offset depends
+    strongly on the common mode (8.4, 4.4, 2.8 mV sigma at 0.2 V, 0.5 V, VDD - 0.45 V,
+    tt); the level shift gives the pair about 1 V of overdrive at 0.2 V, so the latch's
+    mismatch counts for more. Tried: larger latch devices (no better), a current-limiting
+    tail (worse). Next: a shift that does not grow with VDD and is smaller at low common
+    mode.
