@@ -69,8 +69,8 @@ XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
 * (35 pF) in series with the 3 mm switch gate. 0.95 nH gives the most gate swing at
 * ss_hot, where the output is closest to its limit; 1.15 nH and up lost swing
 * (benches/dev/drv_pout.sp). It also sets the gate's lowest excursion at ff_hot: -0.19 V
-* in steady state (drv_pout), but -0.224 V on the vpeak walk at 0.95 V (R4 asks >= -0.2 V;
-* 1.0 nH gave -0.214 V there): still open
+* in steady state (drv_pout), but -0.25 V on the vpeak walk at 0.95 V with the resized bank (R4 asks >= -0.2 V;
+* 1.0 nH gave -0.214 V there with the first bank): still open (signoff/pending: gate_low)
 XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}
 XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
 XL2P VDD_DRV S2P coil ind=0.95n rfrac={coil_rfrac}
