@@ -24,7 +24,7 @@ saturated (searches that ended at a window edge; any makes the run fail) and cpu
 
 Ideal sources drive INP and INN: what pa_det's outputs add (kickback, ripple) is the
 detector bench's part (row det_err). .options reltol=1e-4: with ngspice's default 1e-3 the
-decisions within 5 mV were erratic (docs/failures.md); 1e-5 gives the same trips as 1e-4.
+decisions within 5 mV were erratic (doc/failures.md); 1e-5 gives the same trips as 1e-4.
 
 A command bench (cell = ["pa_comp"]): includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works
 in $SIGNOFF_DIR, and exits non-zero when the simulation fails or a figure cannot be read.

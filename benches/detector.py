@@ -35,7 +35,7 @@ strobe (search step) takes 10 ns, the plan's 100 MHz CLK. Steps of 3 mV. Code 0:
 4 bits about the predicted level, POL = 1 in 3 bits about the POL = 0 trip plus the last
 code's polarity difference (the plan at STEP, BITS0, BITS1 below). 62 strobes, 0.76 us.
 .options reltol=3e-4 in this deck: with ngspice's default (1e-3) the comparator's decisions
-scatter by +-5 mV (docs/failures.md); 3e-4 leaves +-0.25 mV, 1e-4 none but costs 40% more.
+scatter by +-5 mV (doc/failures.md); 3e-4 leaves +-0.25 mV, 1e-4 none but costs 40% more.
 
 Prints (name = number): err_db (max over the codes of |P_det - P_true|), p_true_dbm_K,
 p_det_dbm_K, vtrip_mv_K (K = 0..7), mv_per_db (code 0 to 1), offset_mv (largest half

@@ -49,7 +49,7 @@
 *   ff_hot 8.8 uA/um at the same VGS: VGB moves with the corner, not the gate swing).
 *   The current is set by the wake-up: at EN = 1, VGB must charge both gate nodes
 *   (gate plus pa_drv's CC2, about 41 pF each) to 0.75 V, about 62 pC; 15 copies
-*   (0.23 mA) took about 270 ns and failed the 200 ns wake row (docs/failures.md);
+*   (0.23 mA) took about 270 ns and failed the 200 ns wake row (doc/failures.md);
 *   60 copies take about 70 ns. XCgb 2 pF cap_cmim holds VGB against the 2f common
 *   mode that the 500 ohm gate resistors feed back (the fundamental cancels, the
 *   gates being in antiphase); its RC with the diode's 1/gm (about 0.3 kohm) is 0.6 ns.

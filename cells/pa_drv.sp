@@ -18,7 +18,7 @@
 * rppd resistors; stage 2 is AC-coupled from stage 1 by cap_cmim.
 *
 * Sizes (second cut, tuned on the whole macro against the real pa_core with
-* benches/dev/drv_pout.sp at tt, ss_cold, ss_hot and ff_hot; device figures from
+* dev/drv_pout.sp at tt, ss_cold, ss_hot and ff_hot; device figures from
 * tables/sg13_hv_nmos.csv and tables/sg13_hv_nmos_switch.csv, L = 0.45 um):
 *   VBD (pa_bias, mbd = 24) = 0.90 V at tt, 0.94 V at ss_hot, 0.93 V at ff_hot: both
 *   stages idle near 15 uA/um (tables/sg13_hv_nmos.csv, tt, L=0.45, VGS=0.9: ID/W
@@ -28,7 +28,7 @@
 *   about 2 fF/um when on (tables: Cgg 1.95 fF/um at VGS 1.2 V), so 3 to 6 pF that
 *   swings unevenly (Cgg doubles above threshold): the gate goes further down than
 *   up. The figure that sets the switch's Ron is the gate's peak: about 1.29 V at ss_hot
-*   up to 1.37 V at ff_hot (benches/dev/drv_pout.sp). The gate's lowest
+*   up to 1.37 V at ff_hot (dev/drv_pout.sp). The gate's lowest
 *   excursion (R4: >= -0.2 V) is lowest at ff_hot, where VDD = 1.32 V gives the most
 *   swing, and that bounds the drive at every other corner (the swing scales with VDD):
 *   -0.19 V there in steady state (drv_pout), -0.224 V on the vpeak code walk at 0.95 V,
@@ -41,7 +41,7 @@
 *   Footers (R6): the pseudo-differential pairs draw their current in 2f pulses, so a
 *   tail that is not a low impedance rises and starves its stage: the first-cut 120 um
 *   stage-1 footer (38 ohm) held T1 at 0.29 V mean at ss_hot and the output at 9.4 dBm
-*   (docs/failures.md). Now 600 um (about 7.6 ohm, tables/sg13_hv_nmos_switch.csv, tt,
+*   (doc/failures.md). Now 600 um (about 7.6 ohm, tables/sg13_hv_nmos_switch.csv, tt,
 *   L=0.45, Ron*W 4566 ohm*um at 1.2 V; T1 about 0.04 V mean) and 1500 um on stage 2
 *   (3 ohm, T2 about 0.07 V mean at tt). Off at 85 C and ff they leak 9.2 pA/um
 *   (switch table, ff_hot, Ioff 9.153 pA/um): 19 nA for 2.1 mm.
@@ -79,7 +79,7 @@ XF2 T2 ENF VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15 m=10
 * the top (0.95 nH) the stage-2 tank resonates CC2 in series with the gate. 8 pF into the first-cut
 * 2000 um switch passed about 0.7 and held the gate at 1.28 V peak (13.1 dBm at tt);
 * 20 pF with L2 1.2 to 1.4 nH gained little until the stage-1 footer was widened
-* (docs/failures.md). RC with pa_core's gate bias resistor: see pa_core.
+* (doc/failures.md). RC with pa_core's gate bias resistor: see pa_core.
 XCC2P S2P G1 cap_cmim w=152.8u l=152.8u
 XCC2N S2N G2 cap_cmim w=152.8u l=152.8u
 .ends pa_drv

@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Cases from reviews of the plan that held, in the project's own words, with where each
-stands. The plan's first review (R1 to R9) is tracked in ``docs/review.md``; this file
+stands. The plan's first review (R1 to R9) is tracked in ``doc/design_review.rst``; this file
 takes the cases of the second review (issue 4).
 
 Case 1: swapping the comparator inputs within a search does not cancel its offset

@@ -22,7 +22,7 @@
 *   VDDPA        0.85-0.95 V: output stage
 *   VSS          ground
 *
-* Output network (sizes from the tuning run of the first cut, docs/failures.md):
+* Output network (sizes from the tuning run of the first cut, doc/failures.md):
 * - DC-feed coils LF1 0.90 nH (13.6 ohm) to D1 and LF2 0.61 nH (9.2 ohm) to D2: the
 *   finite-DC-feed class-E form (second reference, section II.A, eq. (1) with the
 *   feed inductance as a tuning element), small so that their DC resistance,
@@ -32,7 +32,7 @@
 *   X^2/(2 * 50 ohm) = 14.4 ohm at 2.4 GHz. The lattice's two shunt elements (a C at D1,
 *   an L at D2, each of reactance X) are folded into the feed coils and Cp1, Cp2: a
 *   separate shunt C of 1.75 pF at D1 was more than the class-E tank's whole shunt
-*   capacitance and held the first tuning run under 11 dBm (docs/failures.md). So the
+*   capacitance and held the first tuning run under 11 dBm (doc/failures.md). So the
 *   only coils that carry DC are LF1 and LF2, and the only DC path from VDDPA to VSS
 *   runs through M1 and M2 (R1): the L arm is DC-blocked by CBLK (20 pF, 3.3 ohm at
 *   2.4 GHz, counted in LB's tuning) and the C arm is a cap_cmim.
@@ -60,7 +60,7 @@ XBIAS VDD_BIAS VSS EN VGB VBD VBN pa_bias
 
 * ---- input match and driver --------------------------------------------------------
 * series cap_cmim 0.475 pF a side (17.8 um square) and a 13.2 nH coil across INP-INN:
-* tuned with the driver (benches/dev/drv_pout.sp) for the most gate swing at ss_hot
+* tuned with the driver (dev/drv_pout.sp) for the most gate swing at ss_hot
 XCIP RFIP INP cap_cmim w=17.8u l=17.8u
 XCIN RFIN INN cap_cmim w=17.8u l=17.8u
 XLM INP INN coil ind=13.2n rfrac={coil_rfrac}
@@ -68,7 +68,7 @@ XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
 * driver loads: stage-1 coils 6.0 nH, stage-2 coils 0.95 nH, from VDD. L2 resonates CC2
 * (35 pF) in series with the 3 mm switch gate. 0.95 nH gives the most gate swing at
 * ss_hot, where the output is closest to its limit; 1.15 nH and up lost swing
-* (benches/dev/drv_pout.sp). It also sets the gate's lowest excursion at ff_hot: -0.19 V
+* (dev/drv_pout.sp). It also sets the gate's lowest excursion at ff_hot: -0.19 V
 * in steady state (drv_pout), but -0.25 V on the vpeak walk at 0.95 V with the resized bank (R4 asks >= -0.2 V;
 * 1.0 nH gave -0.214 V there with the first bank): still open (signoff/pending: gate_low)
 XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}

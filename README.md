@@ -125,7 +125,7 @@ time on 8 cores (147 min of user CPU), through `.ci/run` on a clean clone, the p
 | `signoff/pending` | what is not met or not built yet, a row each, with its reason and best figure |
 | `tables/`, `scripts/tables.py` | the generated sizing tables and their generator |
 | `dev/` | block benches used while designing (not sign-off) |
-| `docs/failures.md` | each design failure met: what, cause, fix |
-| `docs/attempts/` | each recorded attempt at a missed limit |
-| `docs/review.md`, `doc/design_review.rst` | the review table and the later review cases |
+| `doc/failures.md` | each design failure met: what, cause, fix |
+| `doc/attempts/` | each recorded attempt at a missed limit |
+| `doc/design_review.rst`, `doc/design_review.rst` | the review table and the later review cases |
 | `tests/` | checks of the project's own scripts; `tests/faults/` the planted faults |

@@ -105,22 +105,22 @@ while tuning (the dev configuration lists the same cells and decks as the sign-o
     flattened the over-capacitance curve. Fix: units of 3.1, 6.2 and 12.4 pF a side with
     switches half as wide (330, 660, 1320 um); 6.86, 7.28, 7.95 and 6.30 dB at tt,
     ss_cold, ss_hot, ff_hot, monotonic, smallest step 0.63 dB
-    (`signoff sim dev/drv.toml vpeak --corner C --at vdd_pa=0.95`, docs/attempts/code_range-2.md).
+    (`signoff sim dev/drv.toml vpeak --corner C --at vdd_pa=0.95`, doc/attempts/code_range-2.md).
     Only 0.05 dB of margin at ss_hot.
 15a. **The code range depended strongly on the corner.** What failed: 8.03 dB at ss_hot
-    with larger units alone (docs/attempts/code_range-1.md): each 2 pF cost about 0.55 dB
+    with larger units alone (doc/attempts/code_range-1.md): each 2 pF cost about 0.55 dB
     at ff_hot but 1.1 dB at ss_hot. Cause, not confirmed: at ss the bank switch's gate
     (1.08 V) leaves its Ron no longer small against its unit's reactance, so a unit adds
     less effective capacitance. Fix: larger units with switches half as wide narrowed the
     spread (15).
 15b. **A gate DC under the replica's level centred the duty but starved ss_hot.** What
     failed: a 0.11 V offset gave 50.5-52.75 % duty but 11.53 dBm at ss_hot; 0.05 V with
-    more driver bias gave 12.56 dBm (docs/attempts/duty_high-1.md, -2.md). Cause: at
+    more driver bias gave 12.56 dBm (doc/attempts/duty_high-1.md, -2.md). Cause: at
     ss_hot the switch runs current-limited (its drain averages 0.44 V while on), so the
     gate's peak sets the output. Not fixed.
 15c. **A current tail on stage 2 starved ss_hot.** What failed: gating pa_drv's stage-2
     footer from VBD brought ff_hot's lowest gate to -0.084 V but ss_hot to 12.21 dBm and
-    19.9 % (docs/attempts/gate_low-2.md). Cause: at ss_hot the tail, not VDD, then
+    19.9 % (doc/attempts/gate_low-2.md). Cause: at ss_hot the tail, not VDD, then
     limits the gate's peak. Not fixed; next: a tail that limits at ff_hot only.
 15d. **A higher-impedance balun did not lift the efficiency.** What failed: with the feed
     coils refitted, X = 45 ohm gave 13.13 dBm and 23.5 % at ss_hot, X = 52 ohm 12.81 dBm.
@@ -161,7 +161,7 @@ its benches are the sign-off benches and an uncalibrated detector run).
 20. **The detector bench is four times over its CPU budget (R8).** What failed: 386 s a
     sample at tt against 90 s. Cause: the PA costs 0.55 to 0.78 s of CPU per simulated ns,
     held by truncation error, and a sample needs about 0.45 us. Not fixed
-    (docs/attempts/det_cpu-1..3.md).
+    (doc/attempts/det_cpu-1..3.md).
 21. **A wider comparator-offset window was needed at ff_hot.** What failed: 2 of 20
     cmp_offset samples saturated at ff_hot (raw offset beyond +-16 mV; raw sigma 8.7 mV at
     0.2 V common mode). Fix: 9 bits (+-32 mV); then 0.52 mV, mean + 3 sigma
@@ -242,7 +242,7 @@ its benches are the sign-off benches and an uncalibrated detector run).
     gate trial showed). Fix: transmission-gate swap and sampling gates, and a level shift
     of about 0.42 V on the pair's gates after sampling; the comparator resolves 0.15 V to
     VDD - 0.3 V (2.8 ns for 1 mV at ss_cold, 0.78 V). cmp_offset 0.32 mV at ss_cold and
-    0.53 mV at ss_hot (docs/attempts/cmp_offset-2.md).
+    0.53 mV at ss_hot (doc/attempts/cmp_offset-2.md).
 33. **The first level shift was too large, then too small.** 0.58 V took the gates to
     -0.43 V; 0.27 V left VDD - 0.3 V undecided at ss_cold. Fix: 0.42 V.
 34. **The shift's plate raced the sampling gates.** PL fell 25 ps before CSB rose at
@@ -251,7 +251,7 @@ its benches are the sign-off benches and an uncalibrated detector run).
     through CSB, PL and TK; 2 of 20 ss_cold samples stopped with 'timestep too small'.
     Fix: CS from an inverter chain; 20 of 20 ran.
 36. **What is left after averaging grows with the raw offset (open).** What failed:
-    cmp_offset 1.03 mV at tt and 1.90 mV at ff_hot (docs/attempts/cmp_offset-2.md).
+    cmp_offset 1.03 mV at tt and 1.90 mV at ff_hot (doc/attempts/cmp_offset-2.md).
     Likely cause, not confirmed: the tester moves only INN, so at the two polarities'
     trips the pair's common mode differs by twice the offset, and the raw offset depends
     strongly on the common mode (8.4, 4.4, 2.8 mV sigma at 0.2 V, 0.5 V, VDD - 0.45 V,

@@ -4,7 +4,7 @@ What changed: the bench's reltol, 3e-4 against ngspice's default 1e-3.
 
 Figure: 0.55 s of CPU per simulated ns at 1e-3 against 0.78 s/ns at 3e-4 (about 270 s a
 sample at 1e-3, still three times the budget); at 1e-3 the comparator's decisions within
-5 mV were erratic (docs/failures.md), so 3e-4 is kept.
+5 mV were erratic (doc/failures.md), so 3e-4 is kept.
 
 Command: `signoff sim dev/det.toml detector_uncal --corner tt --samples 0`, with and
 without `.options reltol=3e-4` in the deck.
