@@ -1,8 +1,11 @@
 pout: osapa24 at code 7, steady state, 0 dBm differential drive
-* Rows: pout, pae, pdc, hd3, pae_typical. Also prints hd2_dbc, the delivered input
+* Rows: pout, pae, pdc, hd2 (project), hd3, pae_typical. Also prints the delivered input
 * power, and each supply's and block's DC power (R1: the stage's DC current), and the
 * lowest voltage of the six bank nodes X (R3: at code 7 every unit is out and its X is
-* held at VDDPA; project row bank_off: no bank switch's drain junction forward-biased).
+* held at VDDPA; project row bank_off: no bank switch's drain junction forward-biased),
+* and vd_on_v: each switch's drain voltage at its turn-on, the sample where its gate
+* rises through VGB (the hv replica's level), averaged over the analysed cycles; the
+* larger of the two (class-E zero-voltage turn-on, design review F2).
 * Loss row: coils carry their full DC resistance (coil_rfrac = 1).
 * Steady state: EN high from the start; the last 10 RF cycles of 40 ns are analysed,
 * with the Fourier sums over those whole cycles (200 points a cycle).
@@ -27,7 +30,7 @@ X1 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA 0 osapa24
 RL RFOUT 0 50
 .control
 save v(vdd) v(vddpa) v(rfout) v(rfip) v(rfin) i(vsp) i(vsn) i(vvdd) i(vvpa) i(v.x1.vidrv) i(v.x1.vibias) v(x1.d1) v(x1.d2)
-+ v(x1.xcore.x01) v(x1.xcore.x02) v(x1.xcore.x11) v(x1.xcore.x12) v(x1.xcore.x21) v(x1.xcore.x22)
++ v(x1.g1) v(x1.g2) v(x1.vgb) v(x1.xcore.x01) v(x1.xcore.x02) v(x1.xcore.x11) v(x1.xcore.x12) v(x1.xcore.x21) v(x1.xcore.x22)
 let T = 1/2.4e9
 let ncyc = 10
 let tstop = 40e-9
@@ -79,6 +82,21 @@ echo "p_vdd_mw = $&p_vdd_mw"
 echo "p_drv_mw = $&p_drv_mw"
 echo "p_bias_mw = $&p_bias_mw"
 echo "vd_peak_v = $&vd_peak_v"
+* turn-on: rising crossings of G - VGB between consecutive samples (2.08 ps apart)
+let gx1 = (v(x1.g1)[0,m] - v(x1.vgb)[0,m]) gt 0
+let gx2 = (v(x1.g2)[0,m] - v(x1.vgb)[0,m]) gt 0
+let up1 = (gx1[1,m] - gx1[0,m-1]) gt 0.5
+let up2 = (gx2[1,m] - gx2[0,m-1]) gt 0.5
+let n_on1 = mean(up1)*length(up1)
+let n_on2 = mean(up2)*length(up2)
+if n_on1 < ncyc - 1 or n_on2 < ncyc - 1
+  echo "error: $&n_on1 and $&n_on2 gate turn-ons in $&ncyc cycles: no vd_on_v"
+else
+  let vd_on1 = mean(up1*v(x1.d1)[1,m])*length(up1)/n_on1
+  let vd_on2 = mean(up2*v(x1.d2)[1,m])*length(up2)/n_on2
+  let vd_on_v = max(vd_on1, vd_on2)
+  echo "vd_on_v = $&vd_on_v"
+end
 let xa = min(min(vecmin(v(x1.xcore.x01)), vecmin(v(x1.xcore.x02))), vecmin(v(x1.xcore.x11)))
 let xb = min(min(vecmin(v(x1.xcore.x12)), vecmin(v(x1.xcore.x21))), vecmin(v(x1.xcore.x22)))
 let bank_node_min_v = min(xa, xb)

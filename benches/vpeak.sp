@@ -8,18 +8,24 @@ vpeak: osapa24 drain peak and device stress over all eight codes, walk 0-7-0
 * cycles of its dwell give: the drain peak, the duty (share of time with V(G1) above
 * VGB, the hv replica's level), the output power and the drains' common-mode 2f0
 * amplitude (R3), and the lowest bank-node voltage once settled. Over the whole walk: the drain peak, the lowest and the highest
-* voltage of every bank node X (R3), the lowest switch-gate voltage (R4), and the code
+* voltage of every bank node X (R3), the lowest switch-gate voltage over the walk (R4;
+* gate_min_en_v over the enable edge), and the code
 * range and smallest code step of the output power.
+* Enable edge with RF present (R5, G4): after the walk, code 7 from 304 ns, EN low from
+* 304 to 324 ns while the RF drive runs on, then EN high to 424 ns; its drain peak
+* (vd_peak_en_v) and its terminal voltages (stress.py reads the whole run) count.
+* vdg_max_v: the largest drain-to-gate voltage of either switch over the whole run
+* (the drain peak plus the gate's undershoot; design target 3.5 V at ff_hot, 0.95 V).
 .include top/coil.sp
 .include top/osapa24.sp
 .include benches/inc/rf_drive.sp
 .param coil_rfrac=0
 VVDD VDD 0 {vdd}
 VVPA VDDPA 0 {vdd_pa}
-VEN EN 0 {vdd}
-VC2 CODE2 0 PWL(0n {0} 84n {0} 84.2n {vdd} 224n {vdd} 224.2n {0})
-VC1 CODE1 0 PWL(0n {0} 44n {0} 44.2n {vdd} 84n {vdd} 84.2n {0} 124n {0} 124.2n {vdd} 184n {vdd} 184.2n {0} 224n {0} 224.2n {vdd} 264n {vdd} 264.2n {0})
-VC0 CODE0 0 PWL(0n {0} 24n {0} 24.2n {vdd} 44n {vdd} 44.2n {0} 64n {0} 64.2n {vdd} 84n {vdd} 84.2n {0} 104n {0} 104.2n {vdd} 124n {vdd} 124.2n {0} 144n {0} 144.2n {vdd} 164n {vdd} 164.2n {0} 184n {0} 184.2n {vdd} 204n {vdd} 204.2n {0} 224n {0} 224.2n {vdd} 244n {vdd} 244.2n {0} 264n {0} 264.2n {vdd} 284n {vdd} 284.2n {0})
+VEN EN 0 PWL(0n {vdd} 304n {vdd} 304.1n {0} 324n {0} 324.1n {vdd})
+VC2 CODE2 0 PWL(0n {0} 84n {0} 84.2n {vdd} 224n {vdd} 224.2n {0} 304n {0} 304.2n {vdd})
+VC1 CODE1 0 PWL(0n {0} 44n {0} 44.2n {vdd} 84n {vdd} 84.2n {0} 124n {0} 124.2n {vdd} 184n {vdd} 184.2n {0} 224n {0} 224.2n {vdd} 264n {vdd} 264.2n {0} 304n {0} 304.2n {vdd})
+VC0 CODE0 0 PWL(0n {0} 24n {0} 24.2n {vdd} 44n {vdd} 44.2n {0} 64n {0} 64.2n {vdd} 84n {vdd} 84.2n {0} 104n {0} 104.2n {vdd} 124n {vdd} 124.2n {0} 144n {0} 144.2n {vdd} 164n {vdd} 164.2n {0} 184n {0} 184.2n {vdd} 204n {vdd} 204.2n {0} 224n {0} 224.2n {vdd} 244n {vdd} 244.2n {0} 264n {0} 264.2n {vdd} 284n {vdd} 284.2n {0} 304n {0} 304.2n {vdd})
 VTM TM 0 0
 VCK CLK 0 0
 VPO POL 0 0
@@ -31,7 +37,7 @@ RL RFOUT 0 50
 let T = 1/2.4e9
 let npc = 48
 let dt = T/npc
-tran $&dt 304n 0 $&dt
+tran $&dt 424n 0 $&dt
 linearize
 write stress.raw
 let w = 2*pi*2.4e9
@@ -98,10 +104,19 @@ end
 echo "code_range_db = $&code_range_db"
 echo "code_step_min_db = $&step_min_db"
 * lowest switch-gate excursion over the walk (R4: at or above -0.2 V)
-let gate_min_v = min(vecmin(v(x1.g1)[i20,nall-1]), vecmin(v(x1.g2)[i20,nall-1]))
+let i304 = floor(304e-9/dt)
+let gate_min_v = min(vecmin(v(x1.g1)[i20,i304]), vecmin(v(x1.g2)[i20,i304]))
 echo "gate_min_v = $&gate_min_v"
+* the same over the enable edge (EN low while RF drives, then high)
+let gate_min_en_v = min(vecmin(v(x1.g1)[i304,nall-1]), vecmin(v(x1.g2)[i304,nall-1]))
+echo "gate_min_en_v = $&gate_min_en_v"
 echo "duty_min_pct = $&dmin"
 echo "duty_max_pct = $&dmax"
+let i324 = floor(324e-9/dt)
+let vd_peak_en_v = max(vecmax(v(x1.d1)[i324,nall-1]), vecmax(v(x1.d2)[i324,nall-1]))
+let vdg_max_v = max(vecmax(v(x1.d1)[i20,nall-1] - v(x1.g1)[i20,nall-1]), vecmax(v(x1.d2)[i20,nall-1] - v(x1.g2)[i20,nall-1]))
+echo "vd_peak_en_v = $&vd_peak_en_v"
+echo "vdg_max_v = $&vdg_max_v"
 echo "vds_peak_v = $&vds_peak_v"
 .endc
 .end

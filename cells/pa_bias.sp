@@ -53,11 +53,12 @@
 *   60 copies take about 70 ns. XCgb 2 pF cap_cmim holds VGB against the 2f common
 *   mode that the 500 ohm gate resistors feed back (the fundamental cancels, the
 *   gates being in antiphase); its RC with the diode's 1/gm (about 0.3 kohm) is 0.6 ns.
-* - VBD: mbd = 24 copies (about 0.36 mA) into XMbd, an sg13_hv_nmos diode of wd = 26 um,
-*   L = 0.45 um: about 14 uA/um, VGS about 0.9 V at tt (tables/sg13_hv_nmos.csv, tt,
-*   L=0.45, VGS 0.9: ID/W 15.04 uA/um, gm/ID 6.2), the driver stages' class-AB idle
-*   point. 24 rather than 15 copies buys gain at ss_hot, where the driver is weakest
-*   (VBD 0.94 V there). XCbd 2 pF.
+* - VBD: mbd = 32 copies (about 0.48 mA) into XMbd, an sg13_hv_nmos diode of wd = 26 um,
+*   L = 0.45 um: about 18 uA/um, VGS between 0.9 and 0.95 V at tt (tables/sg13_hv_nmos.csv,
+*   tt, L=0.45, VDS 0.9: ID/W 15.04 uA/um at VGS 0.9, 20.04 at 0.95; gm/ID 6.2 to 5.3),
+*   the driver stages' class-AB idle point. The count is set at ss_hot, where the
+*   driver is weakest: 32 copies gave 13.03 dBm there against 12.97 with 24 (pout bench,
+*   ss_hot). XCbd 2 pF.
 * - VBN: one copy (2.5u/0.5u, about 10 uA) into XMbn, the lv diode that the
 *   detector's reference device mirrors.
 * Power: about 86 Iu from VDD, 1.53 mW at tt (benches/pout.sp, p_bias_mw), over the
@@ -65,7 +66,7 @@
 * within 10 % of final 69 ns after EN (t_bias_ns), set by charging the two gate nodes,
 * over the block table's 40 ns; the output settles within 1 dB at 84 ns (limit 200).
 .subckt pa_bias VDD VSS EN VGB VBD VBN
-+ wn1=4u rbm=6k wr=240u wd=26u mgb=60 mbd=24 cgb=2p cbd=2p
++ wn1=4u rbm=6k wr=240u wd=26u mgb=60 mbd=32 cgb=2p cbd=2p
 * enable: ENB high at EN = 0 (hv inverter)
 XIe_n ENB EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XIe_p ENB EN VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1

@@ -20,28 +20,29 @@
 * Sizes (second cut, tuned on the whole macro against the real pa_core with
 * dev/drv_pout.sp at tt, ss_cold, ss_hot and ff_hot; device figures from
 * tables/sg13_hv_nmos.csv and tables/sg13_hv_nmos_switch.csv, L = 0.45 um):
-*   VBD (pa_bias, mbd = 24) = 0.90 V at tt, 0.94 V at ss_hot, 0.93 V at ff_hot: both
-*   stages idle near 15 uA/um (tables/sg13_hv_nmos.csv, tt, L=0.45, VGS=0.9: ID/W
+*   VBD (pa_bias, mbd = 32), about 0.9 to 0.95 V: both
+*   stages idle near 15 to 20 uA/um (tables/sg13_hv_nmos.csv, tt, L=0.45, VGS=0.9: ID/W
 *   15.04 uA/um, gm/ID 6.2): class AB, so each drain's DC current rises with drive and
 *   the swing, not the idle current, sets the output.
 *   The load is pa_core's switch gate: 3000 um of sg13_hv_nmos (60 instances of 50 um),
 *   about 2 fF/um when on (tables: Cgg 1.95 fF/um at VGS 1.2 V), so 3 to 6 pF that
-*   swings unevenly (Cgg doubles above threshold): the gate goes further down than
-*   up. The figure that sets the switch's Ron is the gate's peak: about 1.29 V at ss_hot
-*   up to 1.37 V at ff_hot (dev/drv_pout.sp). The gate's lowest
+*   swings unevenly (Cgg doubles above threshold), plus the top's gate trap (1 pF a
+*   side at 2.4 GHz), which shorts the gates' 2f0 common mode so the gate swings evenly
+*   about VGB (duty near 50 %). The figure that sets the switch's Ron is the gate's
+*   peak: about 1.34 V at ss_hot and 1.47 V at tt (dev/drv_pout.sp). The gate's lowest
 *   excursion (R4: >= -0.2 V) is lowest at ff_hot, where VDD = 1.32 V gives the most
-*   swing, and that bounds the drive at every other corner (the swing scales with VDD):
-*   -0.19 V there in steady state (drv_pout), -0.224 V on the vpeak code walk at 0.95 V,
-*   so R4's -0.2 V is not yet met on that bench.
+*   swing (the swing scales with VDD).
+*   The driver takes about 37 mW at tt and 22 mW at ss_hot (benches/pout.sp, p_drv_mw):
+*   class AB, its current follows the swing, and the swing that ss_hot needs at 1.08 V
+*   is about 20 % more at 1.2 V.
 *   Stage 2: W2 = 6 x 60 um a side: with X2 peaking near 1.7 V it carries about 100 uA/um
 *   (tables, tt, VGS 1.6: 123.9 uA/um at VDS 0.9 V) into the L2 tank; wider (10 x 85 um)
 *   detuned L2 and lost swing; narrower lost ss_hot.
 *   Stage 1: W1 = 150 um, into the 6 nH L1 tank and CC1 = 3.4 pF, which drives stage 2's
 *   0.75 pF gate (360 um x ~2 fF/um) with a divider of 0.8.
 *   Footers (R6): the pseudo-differential pairs draw their current in 2f pulses, so a
-*   tail that is not a low impedance rises and starves its stage: the first-cut 120 um
-*   stage-1 footer (38 ohm) held T1 at 0.29 V mean at ss_hot and the output at 9.4 dBm
-*   (doc/failures.md). Now 600 um (about 7.6 ohm, tables/sg13_hv_nmos_switch.csv, tt,
+*   tail that is not a low impedance rises and starves its stage (doc/failures.md):
+*   600 um (about 7.6 ohm, tables/sg13_hv_nmos_switch.csv, tt,
 *   L=0.45, Ron*W 4566 ohm*um at 1.2 V; T1 about 0.04 V mean) and 1500 um on stage 2
 *   (3 ohm, T2 about 0.07 V mean at tt). Off at 85 C and ff they leak 9.2 pA/um
 *   (switch table, ff_hot, Ioff 9.153 pA/um): 19 nA for 2.1 mm.
@@ -75,11 +76,9 @@ XM2N S2N X2N T2 VSS sg13_hv_nmos w=60u l=0.45u ng=12 m=6
 * stage-2 footer: hv 10 x 150 um, Ron ~ 3 ohm, about 25 mA tail at tt: T2 about 0.07 V
 XF2 T2 ENF VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15 m=10
 * coupling to the switch gates: CC2 = 35 pF cap_cmim (152.8 um square). The gate takes
-* 3 to 6 pF (3000 um), so CC2 passes about 0.88 of the S2 swing; with L2 in
-* the top (0.95 nH) the stage-2 tank resonates CC2 in series with the gate. 8 pF into the first-cut
-* 2000 um switch passed about 0.7 and held the gate at 1.28 V peak (13.1 dBm at tt);
-* 20 pF with L2 1.2 to 1.4 nH gained little until the stage-1 footer was widened
-* (doc/failures.md). RC with pa_core's gate bias resistor: see pa_core.
+* 4 to 7 pF (3000 um and the gate trap's 1 pF), so CC2 passes about 0.85 of the S2
+* swing; with L2 in the top (0.75 nH) the stage-2 tank resonates CC2 in series with the
+* gate. RC with pa_core's gate bias resistor: see pa_core.
 XCC2P S2P G1 cap_cmim w=152.8u l=152.8u
 XCC2N S2N G2 cap_cmim w=152.8u l=152.8u
 .ends pa_drv

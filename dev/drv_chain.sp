@@ -2,7 +2,7 @@ drv_chain: pa_bias + pa_drv + input match + coils + switch-gate load, EN rising 
 * Top-level pieces assumed (dev/drv_top.md): input match CM (cap_cmim, 1 pF a side) in
 * series and a 12 nH differential coil LM across INP-INN; stage-1 coils 7.5 nH, stage-2
 * coils 3.5 nH, each from VDD (top/coil.sp, Q = 8).
-* Load until cells/pa_core.sp exists (the brief's rough Miller load): each gate on an
+* A rough Miller load standing in for pa_core: each gate on an
 * sg13_hv_nmos w=1200u l=0.45u ng=200 whose drain is fed from vdd_pa through 30 ohm, VGB
 * through 2 kohm, an nmos pull-down gated by ENB.
 .include top/coil.sp

@@ -25,13 +25,19 @@ xL2N VDDD S2N coil ind={l2} rfrac={coil_rfrac}
 Xbias VDDB 0 EN VGB VBD VBN pa_bias
 Xdrv VDDD 0 EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
 * output stage as in top/osapa24.sp: pa_core at code 7 (every bank unit out), DC-feed
-* coils, lattice balun with its DC block, 50 ohm load
+* coils, lattice balun with its DC block, the drains' and gates' 2f0 traps, 50 ohm load
 XCORE D1 D2 G1 G2 VGB ENB 0 0 0 VPA 0 pa_core
 XLF1 VPA D1 coil ind=0.90n rfrac={coil_rfrac}
 XLF2 VPA D2 coil ind=0.61n rfrac={coil_rfrac}
-XLB D1 NB1 coil ind=2.52n rfrac={coil_rfrac}
-XCBLK NB1 RFOUT cap_cmim w=115.5u l=115.5u
-XCB D2 RFOUT cap_cmim w=34.1u l=34.1u
+XLB D1 NBO coil ind=2.52n rfrac={coil_rfrac}
+XCB D2 NBO cap_cmim w=34.1u l=34.1u
+XCBLK NBO RFOUT cap_cmim w=115.5u l=115.5u
+XCD1 D1 DM cap_cmim w=36.5u l=36.5u
+XCD2 D2 DM cap_cmim w=36.5u l=36.5u
+XLD DM 0 coil ind=0.25n rfrac={coil_rfrac} fq=4.8e9
+XCG1 G1 GM cap_cmim w=25.8u l=25.8u
+XCG2 G2 GM cap_cmim w=25.8u l=25.8u
+XLG GM 0 coil ind=0.55n rfrac={coil_rfrac} fq=4.8e9
 RL RFOUT 0 50
 * the detector's reference device, as a copy with its drain at VBN, to read VBN's current
 EBN nbn 0 VBN 0 1

@@ -4,16 +4,16 @@
 * Decks `.include top/coil.sp` and this file, and set `.param coil_rfrac` (1 for loss
 * rows, 0 for stress and leakage rows).
 *
-* Ports (this issue: no sequencer yet; the test-mode pins reach the comparator directly)
+* Ports (no sequencer yet: the test-mode pins reach the comparator directly)
 *   RFIP, RFIN   RF drive, antiphase, each from 50 ohm (benches/inc/rf_drive.sp)
 *   RFOUT        single-ended output into the 50 ohm load
 *   EN           VDD logic: 1 transmit, 0 power-down
 *   CODE2..0     power code, 7 full power (every Cx unit out), 0 least
 *   TM           VDD logic: 1 test mode, detector and comparator on
 *   CLK          tester clock; in test mode its rising edge strobes the comparator
-*                (the sequencer, pa_seq, takes this clock in a later issue)
+*                (the sequencer, pa_seq, will take this clock)
 *   POL          comparator input-swap polarity, held for a whole level search
-*                (issue 4, case 1: one polarity per search; the tester averages the
+*                (one polarity per search, design review F6; the tester averages the
 *                trip levels of both polarities)
 *   VTH          tester-set comparator level
 *   CMPO         the comparator's latched decision: 1 when the detected level is above
@@ -22,20 +22,40 @@
 *   VDDPA        0.85-0.95 V: output stage
 *   VSS          ground
 *
-* Output network (sizes from the tuning run of the first cut, doc/failures.md):
+* Output network ("hand-run": the output stage alone, pa_core with an ideal sine gate
+* drive, not kept; "macro": benches/pout.sp and vpeak.sp through dev/drv.toml):
 * - DC-feed coils LF1 0.90 nH (13.6 ohm) to D1 and LF2 0.61 nH (9.2 ohm) to D2: the
-*   finite-DC-feed class-E form (second reference, section II.A, eq. (1) with the
-*   feed inductance as a tuning element), small so that their DC resistance,
-*   omega*L/8 = 1.7 and 1.15 ohm, costs little at 45 mA a side.
+*   finite-DC-feed form (second reference, section II.A, eq. (1) with the feed
+*   inductance as a tuning element), small so that their DC resistance, omega*L/8 =
+*   1.7 and 1.15 ohm, costs little at 35 to 50 mA a side.
 * - Lattice (LC) balun, X = 38 ohm: one arm series L (LB 2.52 nH) from D1, the other
-*   series C (CB 1.745 pF) from D2, tied at RFOUT. Each drain then sees
-*   X^2/(2 * 50 ohm) = 14.4 ohm at 2.4 GHz. The lattice's two shunt elements (a C at D1,
-*   an L at D2, each of reactance X) are folded into the feed coils and Cp1, Cp2: a
-*   separate shunt C of 1.75 pF at D1 was more than the class-E tank's whole shunt
-*   capacitance and held the first tuning run under 11 dBm (doc/failures.md). So the
-*   only coils that carry DC are LF1 and LF2, and the only DC path from VDDPA to VSS
-*   runs through M1 and M2 (R1): the L arm is DC-blocked by CBLK (20 pF, 3.3 ohm at
-*   2.4 GHz, counted in LB's tuning) and the C arm is a cap_cmim.
+*   series C (CB 1.745 pF) from D2, tied at NBO. Each drain sees X^2/(2 * 50 ohm) =
+*   14.4 ohm at 2.4 GHz. The lattice's two shunt elements (a C at D1, an L at D2, each
+*   of reactance X) are folded into the feed coils and Cp1, Cp2, so the only coils that
+*   carry DC are LF1 and LF2 and the only DC path from VDDPA to VSS runs through M1 and
+*   M2 (R1): NBO reaches the load through CBLK (20 pF, 3.3 ohm at 2.4 GHz), and LB's
+*   DC ends there. Higher X (45 to 85 ohm) with narrower switches gave no more drain
+*   efficiency on the hand-run (41 to 50 % at 12 to 15 dBm): the Q = 8 coils of this
+*   network then lose about a third of the power, and the switch still turns on near
+*   VDDPA with a sine-like gate.
+* - 2f0 trap (R2, F3): the drains' second harmonic is common mode (D1, D2 in antiphase),
+*   so CD1, CD2 (2.0 pF each, 36.5 um square) from the drains to DM and LD (0.25 nH,
+*   Q = 8 at 4.8 GHz, top/coil.sp fq) from DM to VSS resonate (2 CD with LD) at 5.0 GHz
+*   with typical MIM and 4.8 GHz with the worst-case MIM (+10 %), and short it before
+*   the balun (0.275 nH, 4.8 GHz typical, left ss_cold at -29.0 dBc). At 2.4 GHz DM is a virtual ground for the
+*   differential drive: each drain only sees 2 pF, counted in Cp1 and Cp2. The load and
+*   the detector on RFOUT see the filtered output: hd2 about -33 dBc (macro, tt). A
+*   series LT-CT trap at NBO (LT 1.5 to 3 nH, Q = 8 at 4.8 GHz) cost 0.4 to 0.8 dB and
+*   3 to 8 points of drain efficiency for -26 to -31 dBc (hand-run); this one costs
+*   about 0.3 dB at tt and gains drain efficiency at ss (hand-run).
+* - Gate 2f0 trap (R4, duty): the gates' even harmonics are common mode too, and they
+*   are what moves the share of the cycle that a gate spends above its mean (VGB):
+*   a waveform of odd harmonics only spends exactly half the cycle above its mean.
+*   CG1, CG2 (1.0 pF, 25.8 um square) to GM and LG (0.55 nH, Q = 8 at 4.8 GHz) short
+*   the gates' 2f0 common mode: duty 52.8 % and a gate 0.0 to 1.47 V at tt, against
+*   56.7 % and -0.12 to 1.40 V without it (dev/drv_pout.sp, tt); on vpeak at 0.95 V the
+*   duty is 50 to 54.2 % at every corner. Each gate carries 1 pF more at 2.4 GHz, which
+*   L2 resonates.
 .subckt osapa24 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA VSS
 
 * ---- enable and code gating (VDD logic, lv devices) ------------------------------
@@ -65,25 +85,32 @@ XCIP RFIP INP cap_cmim w=17.8u l=17.8u
 XCIN RFIN INN cap_cmim w=17.8u l=17.8u
 XLM INP INN coil ind=13.2n rfrac={coil_rfrac}
 XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
-* driver loads: stage-1 coils 6.0 nH, stage-2 coils 0.95 nH, from VDD. L2 resonates CC2
-* (35 pF) in series with the 3 mm switch gate. 0.95 nH gives the most gate swing at
-* ss_hot, where the output is closest to its limit; 1.15 nH and up lost swing
-* (dev/drv_pout.sp). It also sets the gate's lowest excursion at ff_hot: -0.19 V
-* in steady state (drv_pout), but -0.25 V on the vpeak walk at 0.95 V with the resized bank (R4 asks >= -0.2 V;
-* 1.0 nH gave -0.214 V there with the first bank): still open (signoff/pending: gate_low)
+* driver loads: stage-1 coils 6.0 nH, stage-2 coils 0.75 nH, from VDD. L2 resonates CC2
+* (35 pF) in series with the 3 mm switch gate and the gate trap's 1 pF: 0.75 nH gave
+* the most output at ss_hot, where the gate swing is smallest (0.65 and 0.85 nH lost
+* 0.3 and 0.2 dB there, macro, drv_pout).
 XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}
 XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
-XL2P VDD_DRV S2P coil ind=0.95n rfrac={coil_rfrac}
-XL2N VDD_DRV S2N coil ind=0.95n rfrac={coil_rfrac}
+XL2P VDD_DRV S2P coil ind=0.75n rfrac={coil_rfrac}
+XL2N VDD_DRV S2N coil ind=0.75n rfrac={coil_rfrac}
 
 * ---- output stage, feed and balun ------------------------------------------------
 XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core
 XLF1 VDDPA_I D1 coil ind=0.90n rfrac={coil_rfrac}
 XLF2 VDDPA_I D2 coil ind=0.61n rfrac={coil_rfrac}
-XLB D1 NB1 coil ind=2.52n rfrac={coil_rfrac}
-* CBLK 20 pF: 115.5 um square; CB 1.745 pF: 34.1 um square
-XCBLK NB1 RFOUT cap_cmim w=115.5u l=115.5u
-XCB D2 RFOUT cap_cmim w=34.1u l=34.1u
+XLB D1 NBO coil ind=2.52n rfrac={coil_rfrac}
+* CB 1.745 pF: 34.1 um square
+XCB D2 NBO cap_cmim w=34.1u l=34.1u
+* drain common-mode trap at 2f0: CD1, CD2 from the drains to DM, LD from DM to VSS
+XCD1 D1 DM cap_cmim w=36.5u l=36.5u
+XCD2 D2 DM cap_cmim w=36.5u l=36.5u
+XLD DM VSS coil ind=0.25n rfrac={coil_rfrac} fq=4.8e9
+* DC block to the load: CBLK 20 pF, 115.5 um square
+XCBLK NBO RFOUT cap_cmim w=115.5u l=115.5u
+* gate common-mode trap at 2f0: CG1, CG2 from the gates to GM, LG from GM to VSS
+XCG1 G1 GM cap_cmim w=25.8u l=25.8u
+XCG2 G2 GM cap_cmim w=25.8u l=25.8u
+XLG GM VSS coil ind=0.55n rfrac={coil_rfrac} fq=4.8e9
 
 * ---- detector and comparator (test mode) ----------------------------------------
 XDET VDD_DET VSS TM VBN RFOUT VTH VDET VREP pa_det
@@ -102,7 +129,7 @@ CWG1 G1 VSS 50f
 CWG2 G2 VSS 50f
 CWD1 D1 VSS 100f
 CWD2 D2 VSS 100f
-CWNB1 NB1 VSS 50f
+CWNBO NBO VSS 50f
 CWOUT RFOUT VSS 100f
 CWVGB VGB VSS 20f
 CWVBD VBD VSS 20f
@@ -119,8 +146,8 @@ CWCK CLKG VSS 10f
 * ---- small logic of the macro, lv devices at VDD -------------------------------
 * Sizes: minimum-length gates driving tens of fF; 1x inverter (nmos 1 um, pmos 2 um)
 * into 50 fF takes about 100 ps at tt (tables/driver_delay.csv), far inside the
-* enable budget. ENB and Bk drive the bank switches' gates (up to 1.32 mm of hv gate,
-* about 2.5 pF at VDD): the 4x NOR sets that edge near 1 ns, which the code walk allows.
+* enable budget. ENB and Bk drive the bank switches' gates (up to 1152 um of hv gate,
+* about 2 pF at VDD): the 4x NOR sets that edge near 1 ns, which the code walk allows.
 .subckt osa_inv A Y VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
