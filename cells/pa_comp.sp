@@ -1,5 +1,5 @@
-* pa_comp: clocked StrongARM comparator with input swap, level-shifting sample-and-hold and SR
-* latch (architecture.md, blocks; design-review R7; second review, issue 4, case 1).
+* pa_comp: clocked StrongARM comparator with input swap and differential charge sampling onto
+* gates reset to VSS, and an SR latch (architecture.md, blocks; design-review R7, F4).
 *
 * Ports
 *   VDD, VSS  1.08-1.32 V supply, ground
@@ -7,67 +7,57 @@
 *   CLK   strobe, VDD logic (CLK AND TM, made in the top). Low: reset and sampling;
 *         a rising edge decides; the decision is held in the SR latch until the next one.
 *   SWAP  input swap (the macro's POL), held for a whole level search.
-*   INP, INN  inputs, 0.15 V to VDD - 0.3 V (pa_det's VDET and VREP sit at 0.2 to 0.85 V).
+*   INP, INN  inputs, 0.15 V to VDD - 0.3 V (pa_det's VDET and VREP sit at 0.16 to VDD - 0.48 V).
 *   OUT   1 when V(INP) > V(INN), in both SWAP states (the swap is undone after the latch).
 *
 * Signal path: INP, INN -> swap transmission gates (static for a search) -> SA, SB ->
-* sampling transmission gates (closed while CLK is low) -> A, B, the pmos pair's gates.
-* A and B each hang on a shift cap to the plate PL and a cap to VSS. PL sits at VDD while
-* A and B are sampled; after the sampling gates have opened PL falls to VSS, and A and B
-* drop together by about 0.4 V (divider of the shift cap against the rest of the node), so
-* the pmos pair sees its gates at -0.27 V to VDD - 0.7 V for inputs 0.15 V to VDD - 0.3 V and
-* conducts over the whole input range. PL returns to VDD before the sampling gates close, so
-* the shift is a round trip on an isolated node (average input current: below). The
-* pair's kickback lands on A and B while they are isolated, and is undone when P1, P2
-* are reset before the sampling gates close again (two gate delays after the reset begins).
-* Why: the first cut sampled through nmos switches (gate at VDD) straight onto the pair;
-* at VDD = 1.08 V they stopped passing above about 0.45 V (ss_cold, hand sweep, l=0.5u, body at
-* VSS: 17 kohm*um at 0.55 V, 41 at 0.6 V, 181 at 0.65 V), and a pmos pair with its gates at
-* VDD - 0.45 V (VSG 0.45 V) took 4.3 ns to decide at ss_hot and did not decide within the
-* strobe at ss_cold (hand delay bench, 1 mV). A read 3 ns after CLK then saw the previous
-* decision: cmp_offset showed a 16 mV "hysteresis", alike in both polarities, at
-* VDD - 0.45 V, at ss_hot with the nmos switches and at tt with transmission gates.
+* sampling transmission gates (closed while CLK is low) -> PA, PB, the bottom plates of the
+* sampling caps C, whose top plates are the pmos pair's gates A, B. While CLK is low A and B
+* are held at VSS and PA, PB follow SA, SB, so C holds C * V(SA) and C * V(SB). When CLK rises,
+* A and B are released first, then the sampling gates open, then a shorting gate joins PA and
+* PB: they meet at about the input common mode Vx, and A and B, whose charge is fixed, move to
+* g * (Vx - V(SA)) and g * (Vx - V(SB)), with g = C / (all capacitance on A), about 0.7. The
+* pair then fires with its gates at VSS + g * (Vx - V(SA)) whatever the input common mode is:
+* the pair and the latch see only the difference, at one common mode, so an offset that
+* depends on the common mode reaches neither polarity's trip (F4). What the sampling gates
+* inject onto PA and PB is lost in the short; the gates of A, B release at VSS, a fixed level.
+* The pair's gates sit near 0 V (VSG near VDD): it decides fast at VDD = 1.08 V and -40 C.
 *
-* Everything after the swap gates (sampling gates, shift caps, pair, latch) is inside the
+* Everything after the swap gates (sampling and shorting gates, caps, pair, latch) is inside the
 * swap: its offsets change sign with SWAP and cancel in the tester's average of the two
 * polarities' trips. The swap gates carry no current and are not switched within a search.
 *
-* CLK to OUT (hand runs, nominal, OUT into 100 fF): ss_cold, VDD - 0.3 V (0.78 V): 2.8 ns for
-* 1 mV, 2.3 ns for 16 mV; ss_hot, VDD - 0.45 V: 1.9 ns for 16 mV. Read OUT 3 ns or more after
-* CLK rises at pa_comp's pin.
-* Offset (cmp_offset, 20 samples, mean + 3 sigma of what is left after averaging the two
-* polarities): ss_cold 0.32 mV, ss_hot 0.53 mV; OPEN: tt 1.03 mV (limit 1) and ff_hot 1.90 mV,
-* where one sample's two searches ended at the +-32 mV window (raw offset beyond it).
-* What is left grows about as the square of the raw offset (tt: 1.19 mV left at 26.3 mV raw).
-* Most likely cause: the tester moves INN only, so at the two polarities' trips the pair's
-* common mode differs by the offset, and the raw offset changes with common mode (raw sigma
-* at tt: 8.4 mV at 0.2 V, 4.4 mV at 0.5 V, 2.8 mV at VDD - 0.45 V). The raw offset at 0.2 V
-* is large because of the shift: the pair's gates sit near -0.25 V with about 1 V of
-* overdrive, so the latch weighs more (10 mV on one latch pmos reads as 15 mV at the input,
-* tt, 0.2 V, hand run before the CS chain below was changed), and most likely the pair's
-* current-factor mismatch too. Larger latch devices (6u/0.2u, 3u/0.2u) did not lower it
-* (tt, 18 of 20 samples run, before the CS chain change).
-* Next: a shift that does not grow with VDD and is smaller at low common mode (it is needed
-* only near the top of the range at VDD = 1.08 V).
-* Average input current (hand run, steady strobing at 100 MHz, tt, 0.5 V): +1.9 nA, equal on
-* INP and INN within 0.01 nA (first cut: 1.9 nA).
-* Noise is not simulated (transient only): the sampled kT/C on A and B (about 0.15 pF each,
-* estimate) is about 0.17 mV rms a side at 27 C.
+* Figures (`signoff sim dev/cmp.toml cmp_offset --corner C --samples 20 -j 2`, row cmp_offset,
+* mean + 3 sigma of 20 samples of the offset left after averaging): tt 0.053 mV, ss_cold
+* 0.325 mV, ss_hot 0.314 mV, ff_hot 0.124 mV. Raw offset sigma 3.7 to 9.8 mV (ff_hot,
+* VDD - 0.3 V). Decision time, CLK at the pin to OUT into 100 fF at 3/16 to 5/16 mV (t_dec_ns,
+* worst sample): tt 1.48 ns, ss_cold 2.69 ns, ss_hot 2.39 ns, ff_hot 1.06 ns. Read OUT 4 ns or
+* more after CLK rises. A 16 mV offset injected inside the swap (`signoff sim dev/cmp.toml
+* cmp_swap --corner C`, row swap_resid) leaves 0 to 0.06 mV after averaging at every corner.
+* Within about 0.1 mV of its trip a decision can follow the last one: one ss_hot sample in 20
+* read such a code the wrong way on the first strobe after the polarity changed.
+* Input current: each strobe the sampling gates bring PA back from Vx to V(SA): a charge of
+* the order of 100 fF times (V(INP) - V(INN)) / 2 (estimate), and no common-mode round trip.
+* Noise is not simulated (transient only): the sampled kT/C on C (216 fF) is 0.14 mV rms a side
+* at 27 C.
 * Current: none static. With CLK low the tail is off; with CLK high the latch has resolved
 * to the rails and no branch conducts.
 *
 .subckt pa_comp VDD VSS TM CLK SWAP INP INN OUT
 
-* --- control chain ------------------------------------------------------------------------
-* CK1..CK12: CLK delayed, minimum inverters. PL = NAND(CK4, CSB): it falls only once CK4 is
-* high AND the sampling gates' pmos halves are off (CSB high), so the shift never starts
-* through a half-open gate (with PL from the inverter chain alone it fell 25 ps before CSB
-* rose, ss_cold); it rises as soon as CK4 falls at CLK low. x2 devices: PL drives the two
-* shift caps (about 60 fF).
-XC1P CK1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC1N CK1 CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC2P CK2 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC2N CK2 CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- control chain --------------------------------------------------------------------------
+* CK1 = NOT CLK holds A, B at VSS (XRA, XRB): it falls first when CLK rises. CK2..CK6: CLK
+* delayed. CS = NOR(CK2, CK6) closes the sampling gates: it falls after CK1 (A, B released
+* before PA, PB are let go) and rises 4 gate delays after CK2 falls, once the shorting gate is
+* open (break before make: INP and INN are never joined). SHB = NAND(CK2, CSB), SH = NOT SHB:
+* the short closes only once the sampling gates' pmos halves are off (CSB high), and opens as
+* soon as CK2 falls. TK = NOT SH three gate delays later: the tail turns on once the short has
+* settled, and off (reset) after it opens. CK1, CK2 x2 and x4: they drive the NOR, the NAND and
+* the resets.
+XC1P CK1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XC1N CK1 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XC2P CK2 CK1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XC2N CK2 CK1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XC3P CK3 CK2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XC3N CK3 CK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC4P CK4 CK3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -76,41 +66,29 @@ XC5P CK5 CK4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XC5N CK5 CK4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XC6P CK6 CK5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XC6N CK6 CK5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC7P CK7 CK6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC7N CK7 CK6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC8P CK8 CK7 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC8N CK8 CK7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC9P CK9 CK8 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC9N CK9 CK8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC10P CK10 CK9 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC10N CK10 CK9 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC11P CK11 CK10 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC11N CK11 CK10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XC12P CK12 CK11 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XC12N CK12 CK11 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPLP1 PL CK4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XPLP2 PL CSB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XPLN1 PL CK4 PL1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XPLN2 PL1 CSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* PLB = NOT PL; TK = NOT PLB drives the tail and the 4 reset gates (about 20 fF): x2.
-* So the tail turns on only after the shift has happened (TK falls after PL), and turns off
-* (reset begins) after PL is back at VDD.
-XPBP PLB PL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPBN PLB PL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XTKP TK PLB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XTKN TK PLB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-* CS = NOR(CLK, CK12): the sampling gates open at once when CLK rises and close after the
-* reset has begun (TK high): hand runs, nominal, CS rises 123 ps after TK at ss_cold, 110 ps
-* at ff_hot, 93 ps at tt; PL falls 197, 80 and 119 ps after CSB rises. CS is timed from the
-* chain, not from TK: a first cut took CS = NOR(CLK, NOT TK), which closed a loop through
-* CSB, PL and TK, and 2 of 20 cmp_offset samples at ss_cold failed their operating point
-* (timestep too small). CSB = NOT CS for their pmos halves.
-XCSP1 CS1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XCSP2 CS CK12 CS1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XCSN1 CS CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCSN2 CS CK12 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCBP CSB CS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XCBN CSB CS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* CS, CSB each drive two halves of the sampling gates (16 um at l=0.35u, about 45 fF each): x4
+* (tables/driver_delay.csv, x4 into 100 fF: 84-89 ps at ss_cold).
+XCSP1 CS1 CK2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XCSP2 CS CK6 CS1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XCSN1 CS CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XCSN2 CS CK6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XCBP CSB CS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XCBN CSB CS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* SHB, SH drive the shorting gate (24 um at l=0.35u, about 60 fF each) and TK's chain: x2.
+XSHP1 SHB CK2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XSHP2 SHB CSB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XSHN1 SHB CK2 SH1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSHN2 SH1 CSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSIP2 SH SHB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XSIN2 SH SHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* TK = NOT(SH) three inversions later: the short settles before the pair fires. TK drives
+* the tail (16 um) and the 4 reset gates: x4.
+XD1P D1 SH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD1N D1 SH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD2P D2 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTKP TK D2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XTKN TK D2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * SWB = NOT SWAP drives only switch gates: minimum devices.
 XSIP SWB SWAP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XSIN SWB SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -118,51 +96,66 @@ XSIN SWB SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * --- input swap: transmission gates, SA = INP, SB = INN at SWAP = 0, exchanged at SWAP = 1 ----
 * A gate passes the whole range at VDD = 1.08 V: hand sweep, nmos body at VSS and pmos body
 * at VDD, equal widths, l=0.35u: worst 26 kohm*um at 0.6 V (ss_cold), against 33 at
-* l=0.25u and 27 at l=0.5u, and 61-74 at l=0.13u (a hole at 0.5-0.6 V). w=12u: 2.2 kohm at
-* worst. Static for a search, so their injection and area cost nothing in the offset.
-XT1N INP SWB SA VSS sg13_lv_nmos w=12u l=0.35u ng=2
-XT1P INP SWAP SA VDD sg13_lv_pmos w=12u l=0.35u ng=2
-XT2N INN SWB SB VSS sg13_lv_nmos w=12u l=0.35u ng=2
-XT2P INN SWAP SB VDD sg13_lv_pmos w=12u l=0.35u ng=2
-XT3N INP SWAP SB VSS sg13_lv_nmos w=12u l=0.35u ng=2
-XT3P INP SWB SB VDD sg13_lv_pmos w=12u l=0.35u ng=2
-XT4N INN SWAP SA VSS sg13_lv_nmos w=12u l=0.35u ng=2
-XT4P INN SWB SA VDD sg13_lv_pmos w=12u l=0.35u ng=2
+* l=0.25u and 27 at l=0.5u, and 61-74 at l=0.13u (a hole at 0.5-0.6 V). w=24u: 1.1 kohm at
+* worst, for the sampling time constant below. Static for a search, so their injection and
+* area cost nothing in the offset.
+XT1N INP SWB SA VSS sg13_lv_nmos w=24u l=0.35u ng=4
+XT1P INP SWAP SA VDD sg13_lv_pmos w=24u l=0.35u ng=4
+XT2N INN SWB SB VSS sg13_lv_nmos w=24u l=0.35u ng=4
+XT2P INN SWAP SB VDD sg13_lv_pmos w=24u l=0.35u ng=4
+XT3N INP SWAP SB VSS sg13_lv_nmos w=24u l=0.35u ng=4
+XT3P INP SWB SB VDD sg13_lv_pmos w=24u l=0.35u ng=4
+XT4N INN SWAP SA VSS sg13_lv_nmos w=24u l=0.35u ng=4
+XT4P INN SWB SA VDD sg13_lv_pmos w=24u l=0.35u ng=4
 
-* --- sampling: A, B follow SA, SB while CS is high and hold through the decision ------------
-* Transmission gates w=8u l=0.35u: 3.3 kohm at worst (hand sweep above). Hand run, ss_cold,
-* 0.78 V: after a 16 mV step at the CLK fall, A - B is 16.10 mV when CS falls (ss_hot,
-* 0.63 V: 17.23 mV; an error common to both inputs' paths, inside the swap). Their charge injection is inside the swap
-* and cancels in the average.
-XSAN SA CS A VSS sg13_lv_nmos w=8u l=0.35u ng=2
-XSAP SA CSB A VDD sg13_lv_pmos w=8u l=0.35u ng=2
-XSBN SB CS B VSS sg13_lv_nmos w=8u l=0.35u ng=2
-XSBP SB CSB B VDD sg13_lv_pmos w=8u l=0.35u ng=2
+* --- sampling: PA, PB follow SA, SB while CS is high ------------------------------------------
+* Transmission gates w=16u l=0.35u: 1.6 kohm at worst (hand sweep above); with the swap gate,
+* 2.7 kohm into C (A held at VSS): 0.6 ns, 8 time constants in the 5 ns low half of a 100 MHz
+* strobe. Each decision kicks PA and PB by up to 0.4 V (tens of mV apart): 8 time constants
+* leave under 0.2 mV of it in common and about 10 uV between them (hand rerun of a tt sample:
+* PA - PB at the end of sampling equal to the input within 3 uV, whatever the last decision).
+* What the gates inject when they open is lost in the short.
+XSAN SA CS PA VSS sg13_lv_nmos w=16u l=0.35u ng=4
+XSAP SA CSB PA VDD sg13_lv_pmos w=16u l=0.35u ng=4
+XSBN SB CS PB VSS sg13_lv_nmos w=16u l=0.35u ng=4
+XSBP SB CSB PB VDD sg13_lv_pmos w=16u l=0.35u ng=4
 
-* --- level shift: shift caps to PL and caps to VSS, equal on both sides -------------------------
-* Shift cap 4.5x4.5 um (about 31 fF) against the cap to VSS 4x4 um (about 25 fF), the pair's
-* gate and the gates' junctions: A drops by 0.42 V at ss_cold (input 0.15 V, A to -0.27 V)
-* and by 0.46 V at ff_hot (input 0.2 V, A to -0.26 V) (hand runs, nominal). A 0.27 V shift
-* (4x4 um against 6x6 um) left the pair undecided within the strobe at VDD - 0.3 V, ss_cold.
-* The bottom plate (MINUS) sits on the driven PL and on VSS. While CLK is high and the input
-* is low, A sits below VSS: the sampling nmos's junction at A is forward-biased by up to
-* about 0.3 V and that nmos conducts weakly; both act alike on A and B, inside the swap.
-XCA A PL cap_cmim w=4.5u l=4.5u
-XCB B PL cap_cmim w=4.5u l=4.5u
-XCGA A VSS cap_cmim w=4u l=4u
-XCGB B VSS cap_cmim w=4u l=4u
+* --- short: joins PA and PB while SH is high -----------------------------------------------
+* w=24u l=0.35u (the sampling gates' range): against the sampling cap in series with A's
+* capacitance, and PA's junctions, about 60 fF a side, a time constant near 50 ps at ss_cold
+* (estimate), so the difference has crossed when the pair fires three gate delays after SH.
+* It must have: a transmission gate at mid-range conducts very differently 10 mV up or down,
+* so a partial transfer depends on the input common mode, which differs between the two
+* polarities' trips by the offset. cmp_swap (16.0 mV injected on A by area, 16.7 mV with
+* the MIM perimeter term) reads 16.7 mV in both polarities at tt and ss_cold. ng=1: one
+* finger, so its two ends carry equal junctions (PA and PB alike).
+XSSN PA SH PB VSS sg13_lv_nmos w=24u l=0.35u ng=1
+XSSP PA SHB PB VDD sg13_lv_pmos w=24u l=0.35u ng=1
+
+* --- sampling caps: top plate (PLUS) on the pair's gate, bottom plate on the driven PA, PB ------
+* 12x12 um, 216 fF (1.5 fF/um2): against the pair's gate (16 um x 4.3-4.9 fF/um, L = 0.5,
+* tables/sg13_lv_pmos.csv, ss_cold, VSG 0.6-1.0 V) and the reset junction, g is about 0.7;
+* kT/C 0.14 mV rms a side at 27 C.
+XCA A PA cap_cmim w=12u l=12u
+XCB B PB cap_cmim w=12u l=12u
+* A, B to VSS while CK1 is high: minimum nmos; their injection at release is common to A and B
+* and lands before the input is taken (charge fixed from then on).
+XRA A CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRB B CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- StrongARM, PMOS input -------------------------------------------------------------------
-* Tail: w=8u l=0.13u, Ron about 250 ohm at ss_cold (tables/sg13_lv_pmos_switch.csv, ss_cold,
-* L=0.13: Ron*W 2605 ohm*um at 1.08 V, ng=2 fingers), small beside the pair.
-XMT T TK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* Tail: w=16u l=0.13u ng=4, Ron about 160 ohm at ss_cold (tables/sg13_lv_pmos_switch.csv, ss_cold,
+* L=0.13: Ron*W 2605 ohm*um at 1.08 V). Narrower tails limit the current and were slower (hand
+* run, ss_cold, 0.5 V, 1/16 mV: 1u 3.2 ns, 2u 2.8 ns, 4u 2.6 ns, 16u 2.5 ns, before the
+* chain and the output stage were sized as they are now).
+XMT T TK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * Input pair: w=16u l=0.5u ng=4 each: 8 um2 for a Vt sigma of 0.78 mV a device (2.2 mV*um,
-* kit mismatch file), 1.1 mV on the pair; the raw offset must stay inside the tester's
-* +-32 mV window. Separate instances (one mismatch draw each).
+* kit mismatch file); with g and the latch, the raw offset is a few mV (cmp_offset's
+* offset_raw_mv), far inside the tester's window. Separate instances (one mismatch draw each).
 XM1 P1 A T VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XM2 P2 B T VDD sg13_lv_pmos w=16u l=0.5u ng=4
 * Cross-coupled pmos (sources on P1, P2) and nmos pairs: w=4u and 2u at l=0.13u, fast
-* regeneration; their mismatch is divided by the pair's gain during integration.
+* regeneration; 8u and 4u were no faster (hand run, ss_cold: the load grows with them).
 XM3 OP ON P1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XM4 ON OP P2 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XM5 OP ON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
@@ -172,44 +165,53 @@ XR1 P1 TK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XR2 P2 TK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XR3 OP TK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XR4 ON TK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* OP rises when V(A) < V(B) (M1 carries more); ON rises when V(A) > V(B).
+* OP rises when V(A) < V(B) (M1 carries more), i.e. when V(SA) > V(SB); ON when V(SA) < V(SB).
 
-* --- SR latch: OP and ON each drive one inverter, the inverters a NAND latch --------------
-* OPB = NOT OP, ONB = NOT ON; Q = NAND(ONB, QB), QB = NAND(OPB, Q); during reset OP = ON = 0,
-* so OPB = ONB = 1 and the latch holds. Q = 1 when V(A) > V(B). The inverters isolate the
-* StrongARM from the latch's state: at every strobe both see the same load in the same state
-* (input 0, output 1) whatever the last decision was. A first cut drove NOR latch gates from
-* OP and ON directly; their Miller load depended on the held state, which pulled each
-* decision towards the opposite of the last one by about 0.5 mV at 0.2 V common mode,
-* the same way in both swap polarities, so the average kept it (cmp_offset, tt, nominal).
-* Minimum devices, identical on both sides.
-XIOPP OPB OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIOPN OPB OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIONP ONB ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIONN ONB ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XL1P1 Q ONB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XL1P2 Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XL1N1 Q ONB L1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XL1N2 L1 QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XL2P1 QB OPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XL2P2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XL2N1 QB OPB L2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XL2N2 L2 Q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- SR latch: OP and ON each drive three inverters, the third a NAND latch ----------------
+* OPB = NOT OP, ONB = NOT ON (three inversions each); Q = NAND(ONB, QB), QB = NAND(OPB, Q);
+* during reset OP = ON = 0, so OPB = ONB = 1 and the latch holds. Q = 1 when V(A) > V(B), i.e.
+* V(SA) < V(SB). The inverters isolate the StrongARM from the latch's state, whose NAND inputs
+* load OPB and ONB differently after each decision (a NAND nmos with or without its channel).
+* Through one inverter that load still pulled each decision towards the opposite of the last
+* one by one to two 1/16 mV codes (cmp_offset, tt, sample 12 of 20: code 2131 read 1 after a 0
+* and 0 after a 1, with V(A) - V(B) at the firing equal to 0.3 uV in both); through three,
+* the same strobes read alike. First two minimum, the third x2 (it drives a NAND x2).
+XIOPP OP1 OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOPN OP1 OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIONP ON1 ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIONN ON1 ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIOP2P OP2 OP1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIOP2N OP2 OP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XION2P ON2 ON1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XION2N ON2 ON1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIOP3P OPB OP2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XIOP3N OPB OP2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XION3P ONB ON2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XION3N ONB ON2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XL1P1 Q ONB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XL1P2 Q QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XL1N1 Q ONB L1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XL1N2 L1 QB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XL2P1 QB OPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XL2P2 QB Q VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XL2N1 QB OPB L2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XL2N2 L2 Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* --- undo the swap: XB = Q at SWAP = 1, QB at SWAP = 0 (a mux of the latch's two outputs) -----
-* Transmission gates of minimum devices; XB = NOT(decision as V(INP) > V(INN)).
-XM7N QB SWB XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM7P QB SWAP XB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM8N Q SWAP XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM8P Q SWB XB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* --- undo the swap: XB = Q at SWAP = 0, QB at SWAP = 1 (a mux of the latch's two outputs) -----
+* XB = NOT(decision V(INP) > V(INN)): at SWAP = 0, SA = INP and Q = 1 when V(INP) < V(INN).
+* Transmission gates 2u: they drive the output NOR's gates (about 20 fF).
+XM7N Q SWB XB VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM7P Q SWAP XB VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XM8N QB SWAP XB VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM8P QB SWB XB VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * --- OUT = NOT(XB) AND TM = NOR(XB, TMB) -------------------------------------------------------
-* Drives the macro's CMPO wire: pmos 4u in series (2 in the stack), nmos 1u: 100 fF in
-* about 60 ps (tables/driver_delay.csv, tt, x1 into 100 fF, scaled).
+* Drives the macro's CMPO wire (about 100 fF): nmos 2u each, pmos 8u each (2 in the stack),
+* about x2 of tables/driver_delay.csv (x1 into 100 fF 262-278 ps, x4 84-89 ps at ss_cold).
 XTIP TMB TM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XTIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XO1P O1 XB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XO2P OUT TMB O1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XO1N OUT XB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XO2N OUT TMB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XO1P O1 XB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XO2P OUT TMB O1 VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XO1N OUT XB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XO2N OUT TMB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 .ends pa_comp
