@@ -1,53 +1,79 @@
 #!/usr/bin/env python3
-"""detector: the test-mode detector bench of osapa24 (row det_err; design-review R7, R8).
+"""detector: the test-mode detector bench of osapa24, two phases (row det_err; design review R7, F1, G1).
 
-One transient per corner and mismatch sample. The macro transmits in test mode (EN = 1,
-TM = 1); a tester written in Verilog (Icarus, through ngspice's d_cosim) steps the power
-code 0..7 under the running PA and, for each code, searches the VTH level at which the
-comparator's decision CMPO flips, once with POL = 0 and once with POL = 1, by successive
-approximation. The two trip levels are averaged (that cancels the comparator's offset).
+Per corner and mismatch sample, one ngspice process on one netlist (one mismatch draw) runs one
+transient in two phases; ngspice pauses it between them (`stop`, `alter`, `resume`), so the
+Verilog tester (Icarus through d_cosim) runs on one time line. d_cosim cannot start a second
+analysis in one run (it loses its ports), so the phases are not two analyses.
 
-True power per code: the fundamental of V(RFOUT) by Fourier over whole RF cycles of that
-code's search window, in the same transient. Detector-derived power: the averaged trip
-level through the detector transfer (cells/pa_det.sp, level plan). The follower's gate G
-swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at RFOUT); the follower holds
-VDET at the peak of G less its VGS and its rectification deficit, the replica sits at VTH
-less its VGS, and the comparator trips where they meet:
+Phase 1, the detector under the running PA (0 to T1 = 197 ns). Direct test mode (TM = 1, EN = 1,
+CODE from the pins): the tester steps the code 0 to 7, CLK stays low (no strobe). Code 0 is read
+40 ns after the start (the detector settles from its operating point, doc/failures.md 19), each
+later code 20 ns after its step (VDET settles with about 7 ns: 0.8 mV left after 20 ns, pa_det),
+each over 5 RF cycles. Read per code over that window: the mean of V(xdut.vdet) (L_k) and of
+the followers' shared drain V(xdut.xdet.dd) (DD_k), true power (the fundamental of V(RFOUT) by
+Fourier over the whole cycles), the peak of V(RFOUT), and a predicted trip P_k: a bench servo
+(an integrator, 1 ns) holds VTH where the replica's output equals VDET on average, so P_k is the
+trip of an ideal comparator and only centres phase 2's searches.
+
+Phase 2, the comparator's trips (T1 to the end, no 2.4 GHz). The RF source's amplitude goes to 0;
+EN stays 1, since EN = 0 pulls pa_bias's VBN and so the replica's current to 0 (cells/pa_bias.sp).
+The bench holds VDET at L_k and DD at DD_k through 1 ohm resistors (1e12 in phase 1: `alter`),
+code by code: without the held drain the idle follower's 10 uA would leave DD and lift the
+replica's drain by about 0.14 V. For each code the tester searches VTH through CMPO by
+successive approximation, once with POL = 0 and once with POL = 1, with a DAC of 0.5 mV steps
+about P_k; the trip is the mean of the two polarities' levels (that cancels the comparator's
+offset). Search plan (STEP2, BITS2_* below): 2 mV steps; code 0 +-64 mV about P_k (POL = 0) and
+about the POL = 0 trip (POL = 1); codes 1-7 +-64 mV about P_k plus the last code's POL = 0
+distance from it (POL = 0), +-64 mV about this code's POL = 0 trip plus the last code's
+polarity difference (POL = 1); 96 strobes. A search that ends
+at a window edge fails the run. Each level is known within 1 mV, the average within 1 mV: 0.03
+to 0.06 dB at 30 to 17 mV/dB (the budget's level search: 0.1 dB).
+
+Strobe (both phases' tester, and the full search of benches/detector_loop.py): 10 ns, the plan's
+100 MHz CLK (architecture.md, ports). VTH set at the strobe's start, CLK up at +5 ns (VREP
+slews 100 mV/ns and settles within that), CMPO read 4.9 ns after CLK rises, CLK down at +10 ns.
+CMPO holds the decision in pa_comp's SR latch until the next rising edge, so the read may come
+as late as the next VTH. d_cosim delivers the tester's outputs (CLK, POL, CODE, the DAC) about
+1 ns after the tester sets them, and the macro's CLK gating adds about 0.1 ns, so the read
+falls about 3.8 ns after CLK rises at pa_comp (t_read_ns, measured from the tester's CLK
+commands and V(xdut.clkg) in each run). pa_comp decides within 2.8 ns for 1 mV at ss_cold
+(cells/pa_comp.sp), and with a regeneration time constant near 0.2 ns the 1 ns left resolves
+inputs some 100 times smaller. The bench measures it: t_decide_ns is the latest CMPO edge after
+the CLKG rise before it, over phase 2, leaving out the edges that POL makes (pa_comp undoes the
+swap after its latch, so CMPO follows POL while CLK is low); a run where t_decide_ns reaches
+t_read_ns fails.
+Phase 2 runs at reltol 3e-4 (`option` at the pause): with ngspice's 1e-3 the decisions scatter
+by +-5 mV (doc/failures.md 16); phase 1 keeps 1e-3 (it decides nothing; 3e-4 costs 40 % more).
+
+Detector-derived power: the averaged trip through the detector transfer (cells/pa_det.sp, level
+plan). The follower's gate G swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at
+RFOUT); the follower holds VDET at the peak of G less its VGS and its rectification deficit, the
+replica sits at VTH less its VGS, and the comparator trips where they meet:
 
     Vtrip = Vg0 + G_F * t * Vpk - D0
-    P_det = 10 log10( ((Vtrip - Vg0 + D0) / (G_F * t))^2 / (2 * 50 ohm) ) + C_cal   [W -> dBm]
-    Vg0  = KDIV * VDD (the follower's DC gate: a fixed fraction of VDD, which the tester knows)
-    t    = TAP, the capacitive tap ratio
-    G_F, D0: the follower's rectification deficit less the replica's extra VGS, which is
-         nearly proportional to A (G_F) with a small fixed part (D0); both from the block
-         run of pa_det named at their constants below, not fitted to this bench
+    P_det = 10 log10( ((Vtrip - Vg0 + D0) / (G_F * t))^2 / (2 * 50 ohm) / 1 mW ) + C_cal   [dBm]
+    Vg0 = KDIV * VDD (the follower's DC gate, a fixed fraction of VDD, which the tester knows)
+    t = TAP, the capacitive tap ratio; G_F, D0 from the block run dev/det_transfer.sp
 
-with C_cal the one calibration constant, set once at typical nominal by
-benches/detector_cal.py and read from benches/detector_cal.txt. Without that file the bench
-fails before it simulates; only the generator runs it with --uncalibrated (C_cal = 0).
+with C_cal the one calibration constant, set once at typical nominal by benches/detector_cal.py
+and read from benches/detector_cal.txt. Without that file the bench fails before it simulates;
+only the generator runs it with --uncalibrated (C_cal = 0).
 
-Timing (defaults): the PA starts at t = 0 with EN = 1 from its operating point; one strobe
-clears the latch; the first search starts at 30 ns (VDET settles from its TM = 1 operating
-point in about 30 ns with the 10 uA follower); each code step is followed by 15 ns of settling
-(the first decision comes 20 ns after the step: VDET settles with 7 ns, cells/pa_det.sp); a
-strobe (search step) takes 10 ns, the plan's 100 MHz CLK. Steps of 3 mV. Code 0: POL = 0 in
-7 bits from Vg0 + 80 mV, POL = 1 in 5 bits of 2 mV about that trip; codes 1-7: POL = 0 in
-4 bits about the predicted level, POL = 1 in 3 bits about the POL = 0 trip plus the last
-code's polarity difference (the plan at STEP, BITS0, BITS1 below). 62 strobes, 0.76 us.
-.options reltol=3e-4 in this deck: with ngspice's default (1e-3) the comparator's decisions
-scatter by +-5 mV (doc/failures.md); 3e-4 leaves +-0.25 mV, 1e-4 none but costs 40% more.
+The peak detector reads the positive peak of RFOUT, not its fundamental: harm_db_K =
+20 log10(peak of V(RFOUT) / amplitude of its fundamental) over code K's window is that share of
+the error (0 for a sine; positive when the harmonics raise the peak, which reads high).
 
-Prints (name = number): err_db (max over the codes of |P_det - P_true|), p_true_dbm_K,
-p_det_dbm_K, vtrip_mv_K (K = 0..7), mv_per_db (code 0 to 1), offset_mv (largest half
-difference of the two polarities' trips), cal_raw_db (P_true - P_det at code 7 before
-calibration: what the generator needs), c_cal_db, calibrated (0 under --uncalibrated),
-saturated (searches that hit a window edge; any makes the run fail) and cpu_s (CPU seconds of
-the simulation).
+Prints (name = number): err_db (max over the codes of |P_det - P_true|), err_db_K, p_true_dbm_K,
+p_det_dbm_K, vtrip_mv_K, harm_db_K, vdet_mv_K (L_k), mv_per_db (code 0 to 1, trip per true
+power), offset_mv (largest half difference of the two polarities' trips), cal_raw_db (P_true -
+P_det at code 7 before calibration: what the generator needs), c_cal_db, calibrated (0 under
+--uncalibrated), saturated (searches that ended at a window edge; any fails the run),
+t_decide_ns, t_read_ns and cpu_s (CPU seconds of the simulation).
 
 Run by signoff as a command bench (cell = the leaf cells): it includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero when the simulation fails or a
-figure cannot be read. --include names the macro's files (default: the transistor macro,
-top/coil.sp and top/osapa24.sp; dev/det.toml passes the behavioural stand-in).
+$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero when the simulation fails or a figure
+cannot be read. --include names the macro's files (default top/coil.sp and top/osapa24.sp).
 """
 
 import argparse
@@ -75,120 +101,174 @@ D0 = 0.0040             # line through dev/det_transfer.sp's four trips (tt; A =
                         # G; fit 0.8975 and 4.0 mV): Vtrip - Vg0 = G_F * A - D0 within +-0.9 mV (0.03 dB)
 RLOAD = 50.0            # load of RFOUT
 F0 = 2.4e9              # RF frequency
+T_RF = 1.0 / F0
 
-# Tester timing and search plan (times in ps).
-T_STROBE = 10_000       # one search step (default; --strobe-ns): VTH set, CLK up at +T/2, CMPO read
-                        # at +0.9 T, CLK down at +T. 10 ns: the plan's CLK maximum, 100 MHz
-                        # (architecture.md, ports); the part is not specified faster, so the bench
-                        # does not strobe faster (5 ns halves the transient: --strobe-ns 5, dev only).
-                        # VREP slews 100 mV/ns (cells/pa_det.sp) and settles within T/2.
-DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV
+# Phase 1 (seconds): code 0 read from T_FIRST, each later code SETTLE after its step, over W.
+T_FIRST = 96 * T_RF     # 40 ns
+SETTLE = 48 * T_RF      # 20 ns
+W_CYC = 5               # read window: 5 RF cycles (2.08 ns), whole cycles for the Fourier
+W = W_CYC * T_RF
+T1 = T_FIRST + W + 7 * (SETTLE + W)     # end of phase 1: 472 RF cycles, 196.7 ns
+T_QUIET = 10e-9         # RF off to the clearing strobe of phase 2: the tank rings down, VTH moves to P_0
+
+# Tester (picoseconds).
+T_STROBE = 10_000       # 100 MHz, the plan's CLK maximum; the part is not specified faster
+T_READ = T_STROBE // 2 - 100    # CMPO read 4.9 ns after CLK rises (pa_comp decides within 2.8 ns)
+DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV (phase 2: about P_k, mid-scale 0)
 DAC_BITS = 12
-STEP = 6                # the search step, 6 LSB = 3 mV (0.1 dB at 30 mV/dB), in both polarities
-X0_LO = 0.08            # code 0: window from Vg0 + 80 mV (level plan: code 0 at 0.14 V or more)
-BITS_C0 = 7             # code 0, POL = 0: 7 bits of 3 mV, Vg0 + 83 to 461 mV (effective window)
-BITS1_C0, STEP1_C0 = 5, 4   # code 0, POL = 1: 5 bits of 2 mV about its POL = 0 trip: +-30 mV covers
-                        # twice a 15 mV raw comparator offset (pa_comp's raw offset is 4.9 mV sigma at
-                        # 0.2 V common mode: cmp_offset, tt, 20 samples) and the POL = 0 half step
-BITS0 = 4               # codes 1-7, POL = 0: 4 bits of 3 mV centred on the predicted level: the last
-                        # trip plus the last step scaled by the level (equal steps in dB); code 1:
-                        # the last trip plus 0.6 dB. Effective window +-21 mV about the prediction.
-BITS1 = 3               # codes 1-7, POL = 1: 3 bits of 3 mV centred on this code's POL = 0 trip plus
-                        # the last code's POL = 1 less POL = 0 difference (the comparator's offset
-                        # moves little from one code's common mode to the next): +-9 mV effective.
-                        # The averaged level is within (3 + 3) / 4 = 1.5 mV of the two trips' mean
-                        # (code 0: 1.25 mV). A search that ends at a window edge fails the run.
+DAC_MID = 2 ** (DAC_BITS - 1)
+STEP2 = 4               # phase-2 search step: 4 LSB = 2 mV; each level within 1 mV, 0.06 dB at 17 mV/dB
+BITS2_C0 = 6            # code 0, each polarity: +-64 mV (the comparator's raw offset at 0.2 V common
+                        # mode is 8.7 mV sigma at ff_hot, cmp_offset: 7 sigma)
+BITS2_0 = 6             # codes 1-7, POL = 0: +-64 mV about the last code's distance from its prediction
+                        # (that distance moves by about 2 mV a code, but jumped by 16 to 32 mV from one
+                        # code to the next at tt and ss_cold, 10 fixed-seed samples: doc/attempts/det_err-1.md)
+BITS2_1 = 6             # codes 1-7, POL = 1: +-64 mV about this POL = 0 trip plus the last difference
+                        # (that difference fell from +30 to -3 mV from code 3 to 4 in an ss_cold sample)
 
 
-def tester_verilog(vdd, first_ps, settle_ps, strobe_ps):
-    """The tester: steps the code, runs the two searches per code, prints what it found."""
-    vg0 = round(KDIV * vdd / DAC_LSB)
-    lo0 = round((KDIV * vdd + X0_LO) / DAC_LSB)
-    return f"""`timescale 1ps/1ps
-// detector bench tester (generated by benches/detector.py): code steps and VTH searches.
-// VTH = dac * {DAC_LSB * 1e3} mV. A search keeps a bit when CMPO = 1 (detected level above VTH).
-module det_tester(cmpo, clk, pol, code, dac);
-  input cmpo;
-  output reg clk, pol;
-  output reg [2:0] code;
-  output reg [{DAC_BITS - 1}:0] dac;
-  integer k, b, r, lo, trial, t0, t1, d01, prev, prev2, pred, bits, step, win;
-  task search;   // SAR over bits of step from lo, with POL held
+def strobes_of_code(k):
+    return 2 * BITS2_C0 if k == 0 else BITS2_0 + BITS2_1
+
+
+def phase1_times():
+    """Step time (s) and read window (s) of each code in phase 1."""
+    steps, windows = [], []
+    for k in range(8):
+        step = 0.0 if k == 0 else T_FIRST + W + (k - 1) * (SETTLE + W)
+        start = T_FIRST if k == 0 else step + SETTLE
+        steps.append(step)
+        windows.append((start, start + W))
+    return steps, windows
+
+
+def phase2_times():
+    """Start (s) of each code's segment in phase 2, and the end of the run."""
+    t = T1 + T_QUIET + T_STROBE * 1e-12      # after the one clearing strobe
+    starts = []
+    for k in range(8):
+        starts.append(t)
+        t += strobes_of_code(k) * T_STROBE * 1e-12
+    return starts, t + 2e-9
+
+
+def sar_task():
+    """Verilog: the tester's successive approximation with POL held (shared by both testers)."""
+    return f"""  task search;   // SAR over bits of step from lo, with POL held; keeps a bit when CMPO = 1
     begin
       r = 0;
       for (b = bits - 1; b >= 0; b = b - 1) begin
         trial = r | (1 << b);
         dac = lo + trial * step;
-        #({strobe_ps // 2}) clk = 1;
-        #({strobe_ps * 2 // 5}) if (cmpo === 1'b1) r = trial;
-        #({strobe_ps // 10}) clk = 0;
+        #({T_STROBE // 2}) clk = 1;
+        #({T_READ}) if (cmpo === 1'b1) r = trial;
+        #({T_STROBE // 2 - T_READ}) clk = 0;
       end
       $display("TRIP %0d %0d %0d %0d %0d %0d", k, pol, lo, r, step, (1 << bits) - 1);
     end
   endtask
+"""
+
+
+def tester_two_phase():
+    """The tester of the two-phase bench: code steps (phase 1), then the searches (phase 2)."""
+    steps, _ = phase1_times()
+    step_ps = [round(s * 1e12) for s in steps]
+    starts, _ = phase2_times()
+    p2_ps = round((T1 + T_QUIET) * 1e12)
+    lines = []
+    for k in range(1, 8):
+        lines.append(f"    #({step_ps[k] - step_ps[k - 1]}) code = {k};")
+    phase1 = "\n".join(lines)
+    return f"""`timescale 1ps/1ps
+// detector bench tester (generated by benches/detector.py), two phases.
+// Phase 1: codes 0-7 under the running PA, no strobe. Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
+// (dac_rel = dac - {DAC_MID}); the bench holds VDET and DD at code k's phase-1 levels.
+module det_tester(cmpo, clk, pol, code, dac);
+  input cmpo;
+  output reg clk, pol;
+  output reg [2:0] code;
+  output reg [{DAC_BITS - 1}:0] dac;
+  integer k, b, r, lo, trial, t0, t1, d01, rel0, bits, step;
+{sar_task()}
   initial begin
-    clk = 0; pol = 0; code = 0; dac = {lo0};
-    // one strobe after start, so the first search starts from a decided latch
-    #({strobe_ps // 2}) clk = 1;
-    #({strobe_ps // 2}) clk = 0;
-    #({first_ps - strobe_ps});
+    clk = 0; pol = 0; code = 0; dac = {DAC_MID};
+{phase1}
+    #({p2_ps - step_ps[7]});
+    // phase 2: one strobe clears the latch, then the searches
+    #({T_STROBE // 2}) clk = 1;
+    #({T_STROBE // 2}) clk = 0;
+    step = {STEP2};
     for (k = 0; k < 8; k = k + 1) begin
-      if (k > 0) begin
-        code = k;
-        #({settle_ps});
-      end
-      win = $time;
-      // POL = 0
+      code = k;
+      $display("SEG %0d %0d", k, $time);
       pol = 0;
-      step = {STEP};
       if (k == 0) begin
-        bits = {BITS_C0}; lo = {lo0};
+        bits = {BITS2_C0}; lo = {DAC_MID} - {2 ** (BITS2_C0 - 1)} * step - step / 2;
       end else begin
-        if (k == 1) pred = prev + ((prev - {vg0}) * 72 + 500) / 1000;      // + 0.6 dB
-        else pred = prev + ((prev - prev2) * (prev - {vg0}) + (prev2 - {vg0}) / 2) / (prev2 - {vg0});
-        bits = {BITS0}; lo = pred - {2 ** (BITS0 - 1)} * step - step / 2;
+        bits = {BITS2_0}; lo = {DAC_MID} + rel0 - {2 ** (BITS2_0 - 1)} * step - step / 2;
       end
       search;
       t0 = lo + r * step + step / 2;
-      // POL = 1
+      rel0 = t0 - {DAC_MID};
       pol = 1;
       if (k == 0) begin
-        bits = {BITS1_C0}; step = {STEP1_C0}; lo = t0 - {2 ** (BITS1_C0 - 1)} * step - step / 2;
+        bits = {BITS2_C0}; lo = t0 - {2 ** (BITS2_C0 - 1)} * step - step / 2;
       end else begin
-        bits = {BITS1}; lo = t0 + d01 - {2 ** (BITS1 - 1)} * step - step / 2;
+        bits = {BITS2_1}; lo = t0 + d01 - {2 ** (BITS2_1 - 1)} * step - step / 2;
       end
       search;
       t1 = lo + r * step + step / 2;
       d01 = t1 - t0;
-      prev2 = prev;
-      prev = t0;
-      $display("WIN %0d %0d %0d", k, win, $time);
     end
+    $display("END %0d", $time);
   end
 endmodule
 """
 
 
-def t_stop_s(first_ps, settle_ps, strobe_ps):
-    strobes = 1 + BITS_C0 + BITS1_C0 + 7 * (BITS0 + BITS1)
-    return (first_ps + 7 * settle_ps + strobes * strobe_ps + 2_000) * 1e-12
-
-
-def deck(header, netlist, includes, t_stop, options, tmax, probe=False):
+def bridges(vth_expr, vvp="det_tester.vvp"):
+    """The tester's d_cosim instance, its bridges and its VTH source (VTH through 50 ohm)."""
     dac_out = " ".join(f"d{i}" for i in reversed(range(DAC_BITS)))
     dac_an = " ".join(f"a{i}" for i in reversed(range(DAC_BITS)))
-    dac_sum = " + ".join(f"{2 ** i}*v(a{i})" for i in reversed(range(DAC_BITS)))
-    inc = "\n".join(f'.include "{ROOT / name}"' for name in includes)
-    nodes = "v(xdut.xdet.g) v(xdut.vdet) v(xdut.vrep) v(vth) v(xdut.vbn) v(cmpo)"
-    probe_save = f" {nodes}" if probe else ""
-    probe_write = f"\nwrdata probe.txt {nodes}" if probe else ""
-    return f"""* detector bench: osapa24 in test mode, codes 0-7, VTH searches through CMPO
+    return f"""* the tester (Verilog) and its bridges; every delay set here
+atst [cmpo_d] [clk_d pol_d c2_d c1_d c0_d {dac_out}] tester
+.model tester d_cosim simulation="ivlng" sim_args=["./{vvp}"]
+acmp [CMPO] [cmpo_d] adc_cmpo
+.model adc_cmpo adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12
+alog [clk_d pol_d c2_d c1_d c0_d] [CLK POL CODE2 CODE1 CODE0] dac_logic
+.model dac_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=50p t_fall=50p
+adac [{dac_out}] [{dac_an}] dac_bit
+.model dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
+BVTH VTHS 0 V = {vth_expr}
+RVTH VTHS VTH 50
+"""
+
+
+def dac_sum():
+    return " + ".join(f"{2 ** i}*v(a{i})" for i in reversed(range(DAC_BITS)))
+
+
+def copy_includes(work, includes):
+    """Copies the macro's files into the run folder, so that every deck of one run (and its
+    record) uses the same macro while the tree changes; returns their new paths."""
+    out = []
+    for name in includes:
+        dest = work / ("inc_" + Path(name).name)
+        dest.write_text((ROOT / name).read_text())
+        out.append(dest)
+    return out
+
+
+def macro_lines(header, netlist, includes, title):
+    """includes: paths of the macro's files (copy_includes)."""
+    inc = "\n".join(f'.include "{path}"' for path in includes)
+    return f"""* {title}
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT / 'benches/inc/rf_drive.sp'}"
 {inc}
 .param coil_rfrac=1
-{options}
 VDD VDD 0 {{vdd}}
 VPA VDDPA 0 {{vdd_pa}}
 VEN EN 0 {{vdd}}
@@ -196,31 +276,66 @@ VTM TM 0 {{vdd}}
 xsrc RFIP RFIN rf_drive
 RL RFOUT 0 50
 xdut RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA 0 osapa24
-* the tester (Verilog) and its bridges; every delay set here
-atst [cmpo_d] [clk_d pol_d c2_d c1_d c0_d {dac_out}] tester
-.model tester d_cosim simulation="ivlng" sim_args=["./det_tester.vvp"]
-acmp [CMPO] [cmpo_d] adc_cmpo
-.model adc_cmpo adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12
-alog [clk_d pol_d c2_d c1_d c0_d] [CLK POL CODE2 CODE1 CODE0] dac_logic
-.model dac_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=50p t_fall=50p
-adac [{dac_out}] [{dac_an}] dac_bit
-.model dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
-* the tester's VTH DAC: 0.5 mV a code, 50 ohm source
-BVTH VTHS 0 V = {DAC_LSB}*({dac_sum})
-RVTH VTHS VTH 50
+"""
+
+
+def deck_two_phase(header, netlist, includes, tmax):
+    _, windows = phase1_times()
+    starts, t_end = phase2_times()
+    vth = f"(1 - v(ph))*v(sv) + v(ph)*(v(pred) + {DAC_LSB}*({dac_sum()} - {DAC_MID}))"
+    meas = []
+    for k, (a, b) in enumerate(windows):
+        meas += [f"meas tran l{k} avg v(xdut.vdet) from={a:.6e} to={b:.6e}",
+                 f"meas tran dd{k} avg v(xdut.xdet.dd) from={a:.6e} to={b:.6e}",
+                 f"meas tran pr{k} avg v(sv) from={a:.6e} to={b:.6e}",
+                 f'echo "LVL {k} $&l{k} $&dd{k} $&pr{k}"']
+    pause = []
+    for k in range(8):
+        if k > 0:
+            pause += ["delete all", f"stop when time > {starts[k] - 1e-12:.6e}", "resume"]
+        pause += [f"alter vhd dc = $&l{k}", f"alter vhdd dc = $&dd{k}", f"alter vpred dc = $&pr{k}"]
+    off = "[ 0 0 0 62.5p 62.5p 145.833p 416.667p ]"
+    nl = "\n"
+    return macro_lines(header, netlist, includes, "detector bench, two phases: osapa24 in test mode, codes 0-7") + f"""{bridges(vth)}
+* phase 1: the servo that predicts each trip (VTH where V(VREP) = V(VDET) on average), 1 ns
+BSV 0 sv I = 1e-3*(v(xdut.vdet) - v(xdut.vrep))
+CSV sv 0 1p
+RSV sv 0 1g
+* phase 2: VDET and the followers' drain DD held at code k's phase-1 levels (1e12: open)
+VPH ph 0 0
+VPRED pred 0 0
+VHD hd 0 0
+VHDD hdd 0 0
+RHD xdut.vdet hd 1e12
+RHDD xdut.xdet.dd hdd 1e12
 .control
-save v(rfout) v(vth) v(cmpo){probe_save}
-tran {tmax} {t_stop:.4e} 0 {tmax}
-wrdata rfout.txt v(rfout){probe_write}
+save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv)
+stop when time > {T1:.6e}
+tran {tmax} {t_end:.6e} 0 {tmax}
+{nl.join(meas)}
+alter @v.xsrc.vp[pulse] = {off}
+alter @v.xsrc.vn[pulse] = {off}
+alter vph dc = 1
+alter rhd = 1
+alter rhdd = 1
+option reltol=3e-4
+{nl.join(pause)}
+delete all
+resume
+let tend = time[length(time) - 1]
+echo "TEND $&tend"
+wrdata p1.txt v(rfout) v(xdut.vdet)
+wrdata p2.txt v(cmpo) v(xdut.clkg) v(pol)
 .endc
 .end
 """
 
 
-def fundamental_dbm(t, v, t0, t1):
-    """Power of the fundamental of v into RLOAD over the whole RF cycles from t0 within t1."""
+def fundamental(t, v, t0, t1):
+    """(power of the fundamental of v into RLOAD in dBm, 20 log10(peak / fundamental amplitude))
+    over the whole RF cycles from t0 within t1."""
     cycles = math.floor((t1 - t0) * F0 + 1e-6)
-    if cycles < 10:
+    if cycles < W_CYC:
         raise ValueError(f"window {t0:.3e}-{t1:.3e} s holds only {cycles} RF cycles")
     n = 128 * cycles
     tu = t0 + np.arange(n) / (128 * F0)
@@ -228,7 +343,138 @@ def fundamental_dbm(t, v, t0, t1):
     ph = 2 * np.pi * F0 * (tu - t0)
     a = 2 * np.mean(vu * np.cos(ph))
     b = 2 * np.mean(vu * np.sin(ph))
-    return 10 * math.log10((a * a + b * b) / (2 * RLOAD) / 1e-3)
+    amp = math.hypot(a, b)
+    inside = (t >= t0) & (t <= t0 + cycles * T_RF)
+    peak = max(float(np.max(v[inside])), float(np.max(vu)))
+    return 10 * math.log10(amp * amp / (2 * RLOAD) / 1e-3), 20 * math.log10(peak / amp)
+
+
+def p_raw_dbm(vtrip, vdd, who):
+    """Detector-derived power before calibration, from an averaged trip (the transfer above)."""
+    swing = (vtrip - KDIV * vdd + D0) / (G_F * TAP)
+    if swing <= 0:
+        sys.exit(f"{who}: a trip at {vtrip:.4f} V is not above Vg0 - D0 = {KDIV * vdd - D0:.4f} V")
+    return 10 * math.log10(swing * swing / (2 * RLOAD) / 1e-3)
+
+
+def read_pairs(path, keep=False):
+    """wrdata's columns (t, v1, t, v2, ...) -> t, [v1, v2, ...]."""
+    data = np.loadtxt(path)
+    if not keep:
+        path.unlink()      # a waveform: not kept
+    return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
+
+
+def parse_trips(log, who):
+    trips = {}
+    for k, pol, lo, r, step, top in re.findall(r"(?m)^TRIP (\d) (\d) (-?\d+) (\d+) (\d+) (\d+)\s*$", log):
+        trips[int(k), int(pol)] = (int(lo), int(r), int(step), int(top))
+    if len(trips) != 16:
+        sys.exit(f"{who}: the tester reported {len(trips)} of 16 searches")
+    return trips
+
+
+def trip_levels(trips, k):
+    """DAC values (LSB, fractional) of code k's two trips, and how many ended at a window edge."""
+    levels, edge = [], 0
+    for pol in (0, 1):
+        lo, r, step, top = trips[k, pol]
+        edge += r in (0, top)
+        levels.append(lo + (r + 0.5) * step)
+    return levels, edge
+
+
+def clk_commands():
+    """Times (s) at which the tester raises CLK in phase 2 (the clearing strobe, then every search strobe)."""
+    starts, _ = phase2_times()
+    t0 = T1 + T_QUIET
+    cmds = [t0 + 0.5 * T_STROBE * 1e-12]
+    for k in range(8):
+        cmds += [starts[k] + (n + 0.5) * T_STROBE * 1e-12 for n in range(strobes_of_code(k))]
+    return np.array(cmds)
+
+
+def decision_times(t, cmpo, clk, pol, vdd, t_from):
+    """(latest delay from a CLKG rising edge to a CMPO edge that a decision made, the time of that
+    edge, the largest delay from the tester's CLK command to CLKG's rise, the number of edges),
+    over t >= t_from. A CMPO edge with a POL edge between it and the last CLKG rise is the swap's:
+    pa_comp undoes the swap after its latch, so CMPO follows POL while CLK is low."""
+    def crossings(v, rising_only):
+        above = v > 0.5 * vdd
+        idx = np.nonzero(above[1:] != above[:-1])[0]
+        out = []
+        for i in idx:
+            if rising_only and not above[i + 1]:
+                continue
+            out.append(t[i] + (0.5 * vdd - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        return np.array(out)
+    clk_up = crossings(clk, True)
+    clk_up = clk_up[clk_up >= t_from]
+    cmds = clk_commands()
+    if len(clk_up) != len(cmds):
+        sys.exit(f"detector: CLK rose {len(clk_up)} times in phase 2, the tester strobed {len(cmds)} times")
+    clk_delay = float(np.max(clk_up - cmds))
+    pol_edges = crossings(pol, False)
+    edges = crossings(cmpo, False)
+    edges = edges[edges >= t_from]
+    worst, when, n = 0.0, 0.0, 0
+    for e in edges:
+        before = clk_up[clk_up <= e]
+        if len(before) == 0:
+            sys.exit(f"detector: CMPO moved at {e:.4e} s before any strobe of phase 2")
+        if np.any((pol_edges > before[-1]) & (pol_edges <= e)):
+            continue
+        n += 1
+        if e - before[-1] > worst:
+            worst, when = e - before[-1], e
+    return worst, when, clk_delay, n
+
+
+def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
+    """Runs the two-phase bench in WORK; returns its per-code figures and the CPU seconds."""
+    (work / "det_tester.v").write_text(tester_two_phase())
+    subprocess.run(["iverilog", "-g2012", "-o", "det_tester.vvp", "det_tester.v"], cwd=work, check=True)
+    (work / "detector.sp").write_text(deck_two_phase(header, netlist, includes, tmax))
+    log, cpu_s = run_ngspice(work, "detector.sp", who)
+
+    levels = {}
+    for k, l, dd, pr in re.findall(r"(?m)^LVL (\d) (\S+) (\S+) (\S+)\s*$", log):
+        try:
+            levels[int(k)] = (float(l), float(dd), float(pr))
+        except ValueError:
+            sys.exit(f"{who}: phase 1 read code {k}'s levels as '{l} {dd} {pr}'")
+    if len(levels) != 8:
+        sys.exit(f"{who}: phase 1 read {len(levels)} of 8 codes' levels")
+    trips = parse_trips(log, who)
+    segs = {int(k): int(t) * 1e-12 for k, t in re.findall(r"(?m)^SEG (\d) (\d+)\s*$", log)}
+    starts, t_end = phase2_times()
+    if len(segs) != 8 or any(abs(segs[k] - starts[k]) > 1e-12 for k in range(8)):
+        sys.exit(f"{who}: the tester's phase-2 segments {segs} are not the bench's {starts}")
+    tend = re.findall(r"(?m)^TEND (\S+)\s*$", log)
+    if len(tend) != 1 or float(tend[0]) < t_end - 1e-9:
+        sys.exit(f"{who}: the transient ended before the last search ({tend})")
+
+    t, (rfout, vdet) = read_pairs(work / "p1.txt")
+    t2, (cmpo, clk, pol) = read_pairs(work / "p2.txt", keep=True)
+    _, windows = phase1_times()
+    res = {"cpu_s": cpu_s, "saturated": 0, "offset": 0.0}
+    for k in range(8):
+        l, dd, pr = levels[k]
+        dac, edge = trip_levels(trips, k)
+        res["saturated"] += edge
+        lv = [pr + DAC_LSB * (d - DAC_MID) for d in dac]
+        p_true, harm = fundamental(t, rfout, *windows[k])
+        res[k] = {"vtrip": 0.5 * (lv[0] + lv[1]), "p_true": p_true, "harm": harm, "vdet": l,
+                  "pred": pr, "dd": dd}
+        res["offset"] = max(res["offset"], 0.5 * abs(lv[0] - lv[1]))
+    t_dec, t_when, clk_delay, n_edges = decision_times(t2, cmpo, clk, pol, vdd, T1 + T_QUIET)
+    if n_edges == 0:
+        sys.exit(f"{who}: CMPO never moved in phase 2: the comparator did not decide")
+    t_read = T_READ * 1e-12 - clk_delay       # the tester's read, after CLK's rise at pa_comp
+    if t_dec < t_read:
+        (work / "p2.txt").unlink()     # kept only when a decision came late, to look at
+    res["t_decide"], res["t_decide_at"], res["t_read"] = t_dec, t_when, t_read
+    return res
 
 
 def read_cal():
@@ -249,95 +495,67 @@ def read_cal():
     return value
 
 
+def signoff_env(who):
+    env = os.environ
+    try:
+        return (Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                float(env["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        sys.exit(f"{who}: ${missing.args[0]} is not set: run me through signoff")
+
+
+def check_includes(includes, who):
+    for name in includes:
+        if not (ROOT / name).is_file():
+            sys.exit(f"{who}: {name} does not exist")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--include", action="append", default=None,
                         help="macro file to include, relative to the project root (repeatable)")
-    parser.add_argument("--first-ns", type=float, default=30, help="time before the first search")
-    parser.add_argument("--settle-ns", type=float, default=15, help="wait after each code step")
-    parser.add_argument("--strobe-ns", type=float, default=T_STROBE / 1e3, help="one search step")
-    parser.add_argument("--options", default=".options reltol=3e-4",
-                        help="an .options line for this bench's deck (default: reltol=3e-4; with "
-                        "ngspice's 1e-3 the comparator's decisions scatter by +-5 mV)")
-    parser.add_argument("--tmax-ps", type=float, default=10, help="largest time step")
-    parser.add_argument("--probe", action="store_true",
-                        help="also write the detector's nodes (G, VDET, VREP, VTH, VBN) to probe.txt (debug)")
+    parser.add_argument("--tmax-ps", type=float, default=50,
+                        help="largest time step (default 50 ps: under the RF the step is held near 3.5 ps by "
+                        "truncation error; with the RF off a 10 ps cap would double phase 2's time points)")
     parser.add_argument("--uncalibrated", action="store_true",
                         help="run with C_cal = 0 and no calibration file (benches/detector_cal.py only)")
     args = parser.parse_args()
-    first_ps, settle_ps = round(1e3 * args.first_ns), round(1e3 * args.settle_ns)
-    strobe_ps = round(1e3 * args.strobe_ns)
-    if strobe_ps % 10 or first_ps < strobe_ps:
-        sys.exit("detector: --strobe-ns must be a multiple of 10 ps and --first-ns at least one strobe")
     c_cal = 0.0 if args.uncalibrated else read_cal()   # before any simulation: no file, no run
     includes = args.include or ["top/coil.sp", "top/osapa24.sp"]
-    for name in includes:
-        if not (ROOT / name).is_file():
-            sys.exit(f"detector: {name} does not exist")
+    check_includes(includes, "detector")
+    work, header, netlist, vdd = signoff_env("detector")
 
-    env = os.environ
-    try:
-        work = Path(env["SIGNOFF_DIR"])
-        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        vdd = float(env["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"detector: ${missing.args[0]} is not set: run me through signoff")
-
-    (work / "det_tester.v").write_text(tester_verilog(vdd, first_ps, settle_ps, strobe_ps))
-    subprocess.run(["iverilog", "-g2012", "-o", "det_tester.vvp", "det_tester.v"], cwd=work, check=True)
-    (work / "detector.sp").write_text(deck(header, netlist, includes, t_stop_s(first_ps, settle_ps, strobe_ps), args.options, f"{args.tmax_ps:g}p", args.probe))
-
-    log, cpu_s = run_ngspice(work, "detector.sp", "detector")
-
-    trips, windows = {}, {}
-    for k, pol, lo, r, step, top in re.findall(r"(?m)^TRIP (\d) (\d) (-?\d+) (\d+) (\d+) (\d+)\s*$", log):
-        trips[int(k), int(pol)] = (int(lo), int(r), int(step), int(top))
-    for k, t0, t1 in re.findall(r"(?m)^WIN (\d) (\d+) (\d+)\s*$", log):
-        windows[int(k)] = (int(t0) * 1e-12, int(t1) * 1e-12)
-    if len(trips) != 16 or len(windows) != 8:
-        sys.exit(f"detector: the tester reported {len(trips)} of 16 searches and {len(windows)} of 8 windows")
-
-    data = np.loadtxt(work / "rfout.txt")
-    (work / "rfout.txt").unlink()          # a waveform: not kept
-    t, v = data[:, 0], data[:, 1]
-    if t[-1] < max(w[1] for w in windows.values()) - 1e-12:
-        sys.exit("detector: the transient ended before the last search window")
-
-    vg0 = KDIV * vdd
-    saturated, p_true, p_det, p_raw, vtrip, offset = 0, {}, {}, {}, {}, 0.0
+    res = two_phase(work, header, netlist, copy_includes(work, includes), vdd, f"{args.tmax_ps:g}p")
+    p_det = {k: p_raw_dbm(res[k]["vtrip"], vdd, "detector") + c_cal for k in range(8)}
+    err = {k: p_det[k] - res[k]["p_true"] for k in range(8)}
+    worst = max(abs(e) for e in err.values())
+    dp = res[1]["p_true"] - res[0]["p_true"]
+    mv_per_db = 1e3 * (res[1]["vtrip"] - res[0]["vtrip"]) / dp if dp != 0 else float("nan")
+    print(f"err_db = {worst:.4f}")
     for k in range(8):
-        levels = []
-        for pol in (0, 1):
-            lo, r, step, top = trips[k, pol]
-            saturated += r in (0, top)
-            levels.append((lo + (r + 0.5) * step) * DAC_LSB)
-        vtrip[k] = 0.5 * (levels[0] + levels[1])
-        offset = max(offset, 0.5 * abs(levels[0] - levels[1]))
-        p_true[k] = fundamental_dbm(t, v, *windows[k])
-        swing = (vtrip[k] - vg0 + D0) / (G_F * TAP)     # Vpk at RFOUT (transfer above)
-        if swing <= 0:
-            sys.exit(f"detector: code {k} trips at {vtrip[k]:.4f} V, not above Vg0 - D0 = {vg0 - D0:.4f} V")
-        p_raw[k] = 10 * math.log10(swing * swing / (2 * RLOAD) / 1e-3)
-        p_det[k] = p_raw[k] + c_cal
-
-    err = max(abs(p_det[k] - p_true[k]) for k in range(8))
-    mv_per_db = 1e3 * (vtrip[1] - vtrip[0]) / (p_true[1] - p_true[0]) if p_true[1] != p_true[0] else float("nan")
-    print(f"err_db = {err:.4f}")
-    for k in range(8):
-        print(f"p_true_dbm_{k} = {p_true[k]:.4f}")
+        print(f"err_db_{k} = {err[k]:.4f}")
+        print(f"p_true_dbm_{k} = {res[k]['p_true']:.4f}")
         print(f"p_det_dbm_{k} = {p_det[k]:.4f}")
-        print(f"vtrip_mv_{k} = {1e3 * vtrip[k]:.2f}")
+        print(f"harm_db_{k} = {res[k]['harm']:.4f}")
+        print(f"vtrip_mv_{k} = {1e3 * res[k]['vtrip']:.2f}")
+        print(f"vdet_mv_{k} = {1e3 * res[k]['vdet']:.2f}")
     print(f"mv_per_db = {mv_per_db:.3f}")
-    print(f"offset_mv = {1e3 * offset:.2f}")
-    print(f"cal_raw_db = {p_true[7] - p_raw[7]:.4f}")
+    print(f"offset_mv = {1e3 * res['offset']:.2f}")
+    print(f"cal_raw_db = {c_cal - err[7]:.4f}")
     print(f"c_cal_db = {c_cal:.4f}")
     print(f"calibrated = {0 if args.uncalibrated else 1}")
-    print(f"saturated = {saturated}")
-    print(f"cpu_s = {cpu_s:.1f}")
-    if not all(map(math.isfinite, [err, mv_per_db, *p_true.values()])):
+    print(f"saturated = {res['saturated']}")
+    print(f"t_decide_ns = {1e9 * res['t_decide']:.3f}")
+    print(f"t_read_ns = {1e9 * res['t_read']:.3f}")
+    print(f"cpu_s = {res['cpu_s']:.1f}")
+    if not all(map(math.isfinite, [worst, mv_per_db, *p_det.values()])):
         sys.exit("detector: a figure is not finite")
-    if saturated:
-        sys.exit(f"detector: {saturated} searches ended at a window edge: their trips are not known")
+    if res["saturated"]:
+        sys.exit(f"detector: {res['saturated']} searches ended at a window edge: their trips are not known")
+    if res["t_decide"] >= res["t_read"]:
+        sys.exit(f"detector: the comparator decided {1e9 * res['t_decide']:.2f} ns after CLK (CMPO edge "
+                 f"at {1e9 * res['t_decide_at']:.3f} ns), not before the tester's read "
+                 f"{1e9 * res['t_read']:.2f} ns after CLK (p2.txt kept: CMPO, CLKG, POL)")
 
 
 if __name__ == "__main__":

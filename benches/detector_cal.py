@@ -2,7 +2,9 @@
 """detector_cal: the generator of benches/detector_cal.txt, the detector's one calibration constant.
 
 The specification's row det_err takes the detector-derived power "after one-point calibration
-at typical". This script runs the detector bench once at the typical corner with no mismatch
+at typical". This script runs the detector bench (benches/detector.py, two phases: the
+detector's levels under the running PA, then the comparator's trips with the RF off) once at
+the typical corner with no mismatch
 (signoff sim CONFIG BENCH --corner tt --samples 0), with the bench's --uncalibrated flag
 (C_cal = 0), reads the bench's cal_raw_db (true power less detector-derived power at code 7,
 the calibration point) and writes it as C_cal:
@@ -13,11 +15,12 @@ into benches/detector_cal.txt with a header that names this generator, the date 
 command. benches/detector.py reads that line and fails without the file. Commit the file with
 every change that moves it (a change to pa_det, pa_comp, the output network or the tap).
 
-    python3 benches/detector_cal.py [--config dev/det.toml] [--bench detector_uncal]
+    python3 benches/detector_cal.py [--config dev/det.toml] [--bench detector_uncal] [--out build/detector_cal]
 
 The bench named must be the detector bench on the transistor macro with --uncalibrated
 (dev/det.toml: detector_uncal). Exits non-zero when the run fails, saturates, or a figure
-cannot be read; then no file is written.
+cannot be read; then no file is written. `make cal` runs it; it costs one detector sample
+(cpu_s in the file's header).
 """
 
 import argparse
@@ -37,11 +40,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--config", default="dev/det.toml")
     parser.add_argument("--bench", default="detector_uncal")
+    parser.add_argument("--out", default=OUT, help="signoff's run folder for the calibration run")
     args = parser.parse_args()
-    cmd = ["signoff", "sim", "-j", "1", "--out", OUT, args.config, args.bench,
+    cmd = ["signoff", "sim", "-j", "1", "--out", args.out, args.config, args.bench,
            "--corner", "tt", "--samples", "0"]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / OUT / "spec" / args.bench / "tt" / "command.log"
+    log = ROOT / args.out / "spec" / args.bench / "tt" / "command.log"
     if run.returncode != 0 or not log.is_file():
         sys.exit(f"detector_cal: {' '.join(cmd)} failed (exit {run.returncode}):\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     text = log.read_text()

@@ -19,29 +19,25 @@
 *   nearly in proportion to the amplitude because the replica runs at 4 times the current
 *   density of the detector follower (equal currents, the replica a quarter of the width).
 *   With that ratio the deficit's weak-inversion part (about n*kT/q*ln(...)) and the
-*   replica's extra VGS, n*kT/q*ln(4), are both PTAT and cancel near A = 0.25 V at the tap
-*   (first cut, hand sweep at 2.5/10 uA and equal widths, tt/ss/ff at -40/27/85 C: g within
-*   0.896 to 0.93, against 0.55 to 0.80 with equal densities). This cut, 10/10 uA at
-*   40u/10u (dev/det_transfer.sp, tt, sine at RFOUT 0.9 to 2.0 V): t 0.291 to 0.294 (the
-*   follower's gate capacitance is not linear), g 0.887 to 0.894, and the line
-*   Vtrip - Vg0 = 0.90 * A - 4.0 mV holds within +-0.9 mV (benches/detector.py's transfer).
+*   replica's extra VGS, n*kT/q*ln(4), are both PTAT and cancel near A = 0.25 V at the tap.
+*   At 10/10 uA and 40u/10u (dev/det_transfer.sp, tt, sine at RFOUT 0.9 to 2.0 V): t 0.291
+*   to 0.294 (the follower's gate capacitance is not linear), g 0.887 to 0.894, and the line
+*   Vtrip - Vg0 = 0.90 * A - 4.0 mV holds within +-0.9 mV (benches/detector.py's transfer);
+*   at ss_cold, sine 0.45 to 1.5 V: g 0.884 to 0.907, the trip 0.52 to 0.80 V, VDET and
+*   VREP 0.16 V at the lowest.
 *   Levels (planned with t = 0.27, g = 0.9; this cut's t * g = 0.26):
 *     ss_cold, code 0 (5.5 dBm, 0.60 V peak): tap 0.16 V, VTH trip 0.54 V, VREP 0.20 V,
 *                                             17 mV per dB (>= 15)
 *     ss_cold, code 7 (13.5 dBm, 1.50 V):     tap 0.40 V, VTH 0.77 V, VREP 0.43 V
 *     ff_hot,  code 7 (17 dBm, 2.24 V):       tap 0.60 V, VTH 1.04 V of 1.32, VREP 0.84 V
 *   Every trip lies inside the VTH window (0 to VDD) and inside pa_comp's input range
-*   (PMOS pair: 0 to VDD - 0.45 V).
-*   Measured (benches/detector.py --uncalibrated, nominal, 100 MHz strobes, PA of commit
-*   cf92c2d, pa_comp of 7f80eb5; error after a code-7 calibration at tt): tt 29.5 mV/dB at
-*   code 0, error 0.37 dB (codes 0-6 read 0.2-0.37 dB high), 3.0 mV between the polarities;
-*   ff_hot 27.5 mV/dB, error 0.62 dB (code 7 low). Most of what is left is the harmonics at
-*   RFOUT (design review R2): the follower reads the positive peak, and the peak over the
-*   fundamental at G falls from 0.99-1.01 (codes 0-5) to 0.95 at code 7 at tt (HD2 -21.6,
-*   HD3 -23.8 dBc) and from 0.98 to 0.90 at ff_hot (HD2 -20.2 dBc): 0.33 and 0.74 dB.
-*   pa_det alone (dev/det_transfer.sp) at ss_cold, sine 0.45 to 1.5 V: g 0.884 to 0.907, the
-*   trip 0.52 to 0.80 V, VDET and VREP 0.16 V at the lowest. OPEN: ss_cold and ss_hot on
-*   the macro not run in this cut (pa_comp's input switches at VDD = 1.08 V, see pa_comp).
+*   (0.15 V to VDD - 0.3 V).
+*   The follower reads the positive peak of RFOUT, not its fundamental: the harmonics at
+*   RFOUT (design review R2) move the reading by harm_db (benches/detector.py prints it
+*   per code). On the macro (python3 benches/detector_cal.py, tt, nominal, 2026-12-22 22:07,
+*   the output stage of that time) harm_db runs from -0.29 dB at code 0 to +0.53 dB at
+*   code 7, and after the code-7 calibration code 0 reads 0.92 dB low: the harmonics are
+*   0.82 dB of it. Comparator: pa_comp; trips and errors per code: benches/detector.py.
 * Stress (R4, lv <= 1.45 V): the follower's gate dips to Vg0 - 1.05 t Vpk (harmonics at
 *   -30/-35 dBc add 5%): -0.19 V at ff_hot code 7 (t = 0.29) while its drain sits at
 *   VDD - 0.27 V (RDD and XSWF, hand figure): Vgd 1.24 V (detector bench probe, ff_hot:
@@ -62,8 +58,8 @@ XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * --- capacitive tap of RFOUT -------------------------------------------------------------
 * C1 175 fF (10.8x10.8 um): its series load on RFOUT with C2 is about 120 fF (-j550 ohm at
 * 2.4 GHz, 11x the 50 ohm load). MINUS (bottom plate) on RFOUT so the bottom-plate
-* parasitic sits on the low-impedance node, not on G. 10.8 um (was 10) brings t back to
-* 0.29 with the wider follower (40 um: t fell to 0.26 with 10 um).
+* parasitic sits on the low-impedance node, not on G. 10.8 um sets t = 0.29 with the
+* 40 um follower's gate on G.
 XC1 G RFOUT cap_cmim w=10.8u l=10.8u
 * C2 330 fF (14.8x14.8 um): with the follower's gate and the bias resistor (about 90 fF with
 * the 40 um follower) t = 0.29 (dev/det_transfer.sp): 0.29 x 0.9 x 0.6 V at ss code 0 gives
@@ -72,9 +68,8 @@ XC1 G RFOUT cap_cmim w=10.8u l=10.8u
 XC2 G VSS cap_cmim w=14.8u l=14.8u
 
 * --- gate bias: Vg0 = kdiv * VDD, kdiv = 3/8 ------------------------------------------------
-* kdiv = 1/2 was tried against the failure at ss_cold (detector bench, nominal): the searches
-* ended the same steps above Vg0 as before (they do not track the power there: OPEN above), and
-* at tt the error spread over the codes grew from 0.24 to 0.70 dB, so 3/8 stands.
+* 3/8 puts code 0's follower output near 0.2 V at ss_cold (level plan above): the lowest
+* level the comparator takes, so the codes use the most of the window.
 * rppd divider, 5 : 3 in length at one width (w=1u, 260 ohm/sq): XRDT l=575u (148 kohm) over
 * XRDB l=345u (89 kohm), 237 kohm in all, 5 uA at 1.2 V. Drawn as 8 equal units of l=115u in a
 * common-centroid row; simulated as two (each r3_cmc instance costs simulation time).
@@ -102,10 +97,9 @@ XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSWF DS TMB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 * RDD 10 kohm (rhigh w=0.5u l=3.0u: 3.24 kohm/um + 0.3 kohm) drops 0.2 V at the 20 uA of both
 * followers (stress margin, above); CDD 1 pF (two 0.5 pF units) feeds the follower's peak current.
-* The drains are one node on purpose: a follower at 0.125 uA/um moves its source by about 0.1 of
-* any drain step (block run, tt: VDET rose 18 mV while a separate 80 kohm / 0.5 pF drain, 40 ns,
-* recovered 180 mV from the charging of CH), and the replica on the same node moves alike, so
-* the trip does not see it; and DD's time constant is 10 ns, not 40 ns.
+* The drains are one node on purpose: a follower in weak inversion moves its source by about
+* 0.1 of any drain step (block run, tt), and the replica on the same node moves alike, so the
+* trip does not see DD's droop while CH charges; DD's time constant is 10 ns.
 * XSWF drops 74 mV at 20 uA (ss_cold), so DD sits at VDD - 0.27 V.
 * Pulled to VSS at TM = 0 (XPDD) so the followers hold no voltage while G swings.
 XRDD DS DD VSS rhigh w=0.5u l=3.0u
@@ -116,10 +110,9 @@ XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * --- detector follower ---------------------------------------------------------------------
 * MF: w=40u l=1u ng=4 at 10 uA: 0.25 uA/um, weak inversion (tables/sg13_lv_nmos.csv, tt,
 * L=1: ID/W 0.12 uA/um at VGS 0.2 V, gm/ID 28) so the deficit follows kT/q; Vt sigma
-* 3.9 mV*um/sqrt(40 um2) = 0.62 mV. 10 uA (was 2.5) for settling: after a code step VDET
-* settles with about CH * n*kT/q / I; at 2.5 uA it took 17 ns (block run, tt: 5 mV of a
-* 17.5 mV step still missing 20 ns after it), which the 10-20 ns code windows of a
-* 100 MHz tester cannot wait for; at 10 uA 7 ns (0.8 mV left after 20 ns).
+* 3.9 mV*um/sqrt(40 um2) = 0.62 mV. 10 uA for settling: after a code step VDET settles with
+* about CH * n*kT/q / I, 7 ns at 10 uA (block run, tt: 0.8 mV of a 17.5 mV step left 20 ns
+* after it), inside the 20 ns that a tester waits after a code step at 100 MHz.
 XMF DD G VDET VSS sg13_lv_nmos w=40u l=1u ng=4
 * CH: 1 pF hold capacitor (25.8x25.8 um), ten times the comparator's sampling capacitor.
 * Droop 10 mV/ns; ripple on VDET 19.5 mV peak to peak at tt, code 0 (block run): 4 mV of
