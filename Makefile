@@ -4,15 +4,15 @@ SHELL := /bin/bash
 CONFIG := signoff/osapa24.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
-BENCHES := pout wake pdown vpeak cmp_offset
-# the detector bench (row det_err) runs from dev/det.toml: too slow for the sign-off run
-# (signoff/osapa24.toml, signoff/pending)
-DET := dev/det.toml
+BENCHES := pout wake pdown vpeak cmp_offset cmp_swap detector
+# the crossings that the four corners do not pair (doc/crossings.md), in dev/cross.toml
+CROSS := dev/cross.toml
+CROSSINGS := x_ss_cold_hi x_ff_hot_lo x_ff_hot_wcs x_ss_hot_bcs
 CORNERS := tt ss_cold ss_hot ff_hot
 # the vpeak row holds at VDDPA = 0.95 V (its `at` in the locked limits)
 AT = $$([ $$b = vpeak ] && echo --at vdd_pa=0.95)
 
-.PHONY: all tables tt corners mc cal test unit core model burst selftest clean
+.PHONY: all tables tt corners mc cal crossings loop test unit core model burst selftest clean
 
 all: tt
 
@@ -24,18 +24,26 @@ tables/%.csv: scripts/tables.py signoff/osapa24.limits.toml
 # every bench at tt, printing its figures
 tt:
 	@set -e; for b in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 $(AT); done
-	$(SIGNOFF) sim $(DET) detector --corner tt --samples 0
 
 # every bench at every corner of the specification, nominal devices
 corners:
 	@set -e; for c in $(CORNERS); do for b in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 $(AT); done; \
-	  $(SIGNOFF) sim $(DET) detector --corner $$c --samples 0; done
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 $(AT); done; done
 
 # the fixed-seed mismatch runs (20 samples, as the rows): comparator offset and detector
 mc:
 	@set -e; for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cmp_offset --corner $$c --samples 20; \
-	  $(SIGNOFF) sim $(DET) detector --corner $$c --samples 20; done
+	  $(SIGNOFF) sim $(CONFIG) detector --corner $$c --samples 20; done
+
+# the two-phase detector bench against the tester's full search (row det_err's check, det_loop)
+loop:
+	@set -e; for c in tt ss_cold; do $(SIGNOFF) sim $(CONFIG) detector_loop --corner $$c --samples 0; done
+
+# each block's shortest bench at the crossings (doc/crossings.md); vpeak where VDDPA is 0.95 V
+crossings:
+	@set -e; for c in $(CROSSINGS); do for b in pout wake cmp_offset cmp_swap detector; do \
+	  $(SIGNOFF) sim $(CROSS) $$b --corner $$c --samples 0; done; done; \
+	for c in x_ss_cold_hi x_ff_hot_wcs; do $(SIGNOFF) sim $(CROSS) vpeak --corner $$c --samples 0; done
 
 # the detector's one-point calibration (generated: benches/detector_cal.txt)
 cal:
@@ -53,13 +61,13 @@ test: unit
 	cat signoff/pending; exit $$rc
 
 core:
-	@echo "make core: the drawn core (layout/pa_core.py, DRC, LVS, extraction) comes in the next issue"; exit 2
+	@echo "make core: the drawn core (layout/pa_core.py, DRC, LVS, extraction) is not built yet (signoff/pending: pa_core)"; exit 2
 model:
-	@echo "make model: the Python model comes in a later issue"; exit 2
+	@echo "make model: the Python model is not built yet (signoff/pending: model_pout)"; exit 2
 burst:
-	@echo "make burst: the GMSK burst through the model comes in a later issue"; exit 2
+	@echo "make burst: the GMSK burst needs the Python model, not built yet (signoff/pending: model_pout)"; exit 2
 selftest:
-	@echo "make selftest: the test-mode bench needs the sequencer, which comes in a later issue"; exit 2
+	@echo "make selftest: the test-mode bench needs the sequencer, not built yet (signoff/pending: selftest)"; exit 2
 
 clean:
 	rm -rf build

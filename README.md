@@ -2,15 +2,16 @@
 
 osapa24 is a 2.4 GHz differential class-E power amplifier hard macro on IHP SG13G2 for a
 duty-cycled radio SoC: at least 13 dBm into 50 ohm at every corner, output settled within
-200 ns of enable, and a production test mode in which an on-chip detector and comparator
-(and, in a later issue, a sequencer) let a tester check output power without an RF
-instrument. The circuit is hand-written SPICE for ngspice, sized from gm/ID and delay
-tables that the project generates from the kit (`tables/`).
+200 ns of enable, and a production test mode in which an on-chip detector, comparator
+and sequencer let a tester check output power without an RF instrument. The circuit is
+hand-written SPICE for ngspice, sized from gm/ID and delay tables that the project
+generates from the kit (`tables/`).
 
-This is the first cut (issue 2): every analog block in transistors, wired into the macro
-with the logic it needs, a bench for every transistor row, and the sign-off running in CI.
-The sequencer, the Python model, the drawn core and the self-test come in later issues;
-everything not built or not met stands in `signoff/pending`.
+What stands: every analog block in transistors, wired into the macro with its logic; a
+bench for every transistor row, the detector row among them; the sign-off running in CI.
+Not built yet: the sequencer, the Python model, the drawn core and the self-test. Every
+row that is not met or not built stands in `signoff/pending` with its reason and best
+figure; `make test` prints that list after the verdict.
 
 ## Block diagram
 
@@ -21,20 +22,28 @@ everything not built or not met stands in `signoff/pending`.
  EN --> pa_bias --VGB (hv replica), VBD, VBN         |           |
                      |                               D1          D2
  RFIP,RFIN -> match -> pa_drv: stage 1 -> stage 2 --CC2--> G1, G2 of pa_core
-                      (hv, EN footers, coil loads)        M1, M2 sg13_hv switches
-                                                           Cp1 at D1, Cp2 at D2
+                      (hv, EN footers, coil loads)   |    M1, M2 sg13_hv switches
+                                                     |    Cp1 at D1, Cp2 at D2
+                       gate 2f0 trap: CG1, CG2 -- GM -- LG -- VSS
+                       drain 2f0 trap: CD1, CD2 -- DM -- LD -- VSS
  CODE[2:0], EN -> gating (B_k = EN and not CODE_k) -----> Cx bank: grounded halves
-                                                      D1 -- LB -- CBLK --+
-                                                      D2 ------ CB ------+-- RFOUT (50 ohm)
-                                                                         | tap
- TM, CLK, POL, VTH --> pa_comp (StrongARM, swap) <-- pa_det (follower + replica) <--+
-                         |
+                                                      D1 -- LB --+
+                                                      D2 -- CB --+-- NBO -- CBLK -- RFOUT (50 ohm)
+                                                                                  | tap
+ TM, CLK, POL, VTH --> pa_comp (charge-sampled StrongARM, swap) <-- pa_det <------+
+                         |                                  (follower + replica)
                         CMPO
 ```
+
+The drains' and the gates' second harmonics are common mode (the halves run in
+antiphase), so each 2f0 trap sits between the two nodes' midpoint and VSS and is not
+seen by the differential fundamental (top/osapa24.sp).
 
 Ports: `top/osapa24.sp` (`RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD
 VDDPA VSS`). POL holds one comparator swap polarity for a whole level search; a tester
 finds the VTH trip level in both polarities and averages them (doc/design_review.rst).
+In test mode (TM = 1) CODE sets the code directly and every CLK rising edge strobes the
+comparator (the direct sub-mode, which the sequencer keeps).
 
 ## Results
 
@@ -79,9 +88,12 @@ ff_hot figure is 1.93 mV, of the other 19 samples.
                  # then the pending list; fails on SIGNOFF FAIL or ERROR
 
 Also: `make tables` (regenerates `tables/*.csv`), `make corners` (every bench at every
-corner, nominal devices), `make mc` (the detector row's 20 fixed-seed mismatch samples at
-every corner). `make core`, `make model`, `make burst` and `make selftest` stop with a
-message: they come in later issues.
+corner, nominal devices), `make mc` (the comparator's and the detector's 20 fixed-seed
+mismatch samples at every corner), `make loop` (the detector's two-phase bench against
+the tester's full search, tt and ss_cold), `make cal` (regenerates the detector's
+calibration, `benches/detector_cal.txt`, at tt), `make crossings` (each block's
+shortest bench at the crossings of doc/crossings.md). `make core`, `make model`,
+`make burst` and `make selftest` stop with a message: those parts are not built yet.
 
 ## Tools it needs
 
@@ -119,13 +131,14 @@ time on 8 cores (147 min of user CPU), through `.ci/run` on a clean clone, the p
 | path | what |
 |---|---|
 | `cells/*.sp` | the five leaf cells, one a file, each size's reason beside its device |
-| `top/osapa24.sp`, `top/coil.sp` | the macro (coils, balun, match, logic, wire loads) and the Q = 8 coil |
+| `top/osapa24.sp`, `top/coil.sp` | the macro (coils, balun, 2f0 traps, match, logic, wire loads) and the Q = 8 coil |
 | `benches/` | the benches: plain decks, and command benches where a script is needed |
 | `signoff/osapa24.toml` | the sign-off configuration; it includes the locked `signoff/osapa24.limits.toml` |
 | `signoff/pending` | what is not met or not built yet, a row each, with its reason and best figure |
 | `tables/`, `scripts/tables.py` | the generated sizing tables and their generator |
-| `dev/` | block benches used while designing (not sign-off) |
+| `dev/` | block benches and configurations used while designing (not sign-off), and `dev/cross.toml` |
+| `doc/design_review.rst` | the review table: each review finding, its test or run, its result |
 | `doc/failures.md` | each design failure met: what, cause, fix |
-| `doc/attempts/` | each recorded attempt at a missed limit |
-| `doc/design_review.rst`, `doc/design_review.rst` | the review table and the later review cases |
+| `doc/attempts/` | each recorded attempt at a missed limit or target |
+| `doc/crossings.md` | the crossings of supplies, process and passives, and what each block did there |
 | `tests/` | checks of the project's own scripts; `tests/faults/` the planted faults |

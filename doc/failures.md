@@ -259,3 +259,149 @@ its benches are the sign-off benches and an uncalibrated detector run).
     mismatch counts for more. Tried: larger latch devices (no better), a current-limiting
     tail (worse). Next: a shift that does not grow with VDD and is smaller at low common
     mode.
+
+## Comparator, charge-sampled (pa_comp; benches in dev/cmp.toml)
+
+Runs: `signoff sim dev/cmp.toml BENCH --corner C [--samples 20]` while designing.
+
+37. **What was left after averaging followed the common mode** (closes 36). Cause: the
+    pair's gates tracked the input common mode, and its offset with them. Fix: charge
+    sampling onto gates reset to VSS, joined by a short when CLK rises, so the pair sees
+    only the difference, at the same common mode in both polarities: cmp_offset 0.053,
+    0.325, 0.314 and 0.124 mV at tt, ss_cold, ss_hot, ff_hot (doc/attempts/cmp_offset-3.md).
+38. **Unequal junctions on the short.** What failed: about 4 mV left between A and B by the
+    sampling gates' opening kick, decisions at +-1 mV alike (hand run, tt, nominal).
+    Cause: with ng=2 one plate carried both outer junctions. Fix: ng=1.
+39. **The latch state leaked back through one inverter.** What failed: the decision
+    check failed in 3 of 20 tt samples; a code read 1 after a 0 and 0 after a 1 with the
+    sampled inputs equal within 0.3 uV. Cause: the NAND latch loads its inputs by its held
+    state. Fix: three inverters between the StrongARM and the latch.
+40. **The pair fired before the short had settled.** What failed: a 16 mV offset injected
+    inside the swap read 23.8 and 26.6 mV in the two polarities at tt (1.38 mV left after
+    averaging) and 19.4 mV left at ss_cold. Cause: an 8 um short with the tail one gate
+    delay behind it. Fix: 24 um short, tail three gate delays after it: 16.7 mV in both
+    polarities, 0 to 0.06 mV left (`signoff sim dev/cmp.toml cmp_swap --corner tt|ss_cold`).
+41. **The injection bench loaded one side.** What failed: 25.3 mV read against 23.8 mV.
+    Cause: the injection capacitor on A alone took the pair's common-mode kick unequally.
+    Fix: a twin capacitor on B in benches/cmp_swap.py.
+42. **A decision near the trip can follow the last one (open, small).** In one ss_hot
+    sample of 20 the first strobe after the polarity change read a code about 0.1 mV from
+    the trip the wrong way; the sampled inputs repeat within microvolts. Likely cause:
+    the latch state still reaching the StrongARM's outputs. The cmp_offset bench's
+    decision-time strobes sit 3 to 5 codes from the trip.
+43. **The decision came late against the read point.** At ss_cold the comparator took
+    2.79 to 2.87 ns at 1/16 to 1/8 mV of overdrive against a read 3 ns after CLK. Fix
+    (benches): CMPO is read 4 ns after CLK (cmp_offset) and later in the detector bench;
+    the latch holds the decision.
+44. **A cmp_offset sample costs 34 to 38 s of CPU on average (open).** Against an aim of
+    20 s: about 1 s of CPU per 100 MHz strobe at reltol 1e-4, 29 to 53 strobes a sample.
+    reltol 1e-3 moved one trip by two codes; not used.
+
+## Output stage re-tune and the 2f0 traps (pa_core, pa_drv, top; dev/drv.toml)
+
+Runs: `signoff sim dev/drv.toml BENCH --corner C` while designing; "hand-run": the output
+stage alone with an ideal sine or square gate drive (decks not kept).
+
+45. **A trap after the balun cost output.** What failed: a series LT-CT trap from the
+    balun's node to VSS (LT 1.5 to 3 nH, Q = 8 at 4.8 GHz) cost 0.4 to 0.8 dB and 3 to 8
+    points of drain efficiency for -26 to -31 dBc (hand-run); on the macro with 3 nH,
+    15.29 dBm at tt and 12.13 dBm at ss_hot, hd2 -25 and -22 dBc
+    (`signoff sim dev/drv.toml drv_pout --corner tt|ss_hot`). Cause: seen from that node
+    the second harmonic comes from a capacitive source of about -j25 ohm, so a Q = 8
+    trap reaches only about -8 dB, and its capacitance at f0 detunes the balun. Fix: the
+    second harmonic is common mode at the drains (D1, D2 in antiphase), so a
+    common-mode trap on the drains (2 x 2.0 pF to DM, 0.25 nH from DM to VSS) shorts it
+    before the balun, at about 0.3 dB (hand-run). This departs from the plan's "trap or
+    low-pass after the balun": the load and the detector on RFOUT still see the
+    filtered output, -30.5 to -33.1 dBc at the four corners (pout).
+46. **A drain trap tuned to 4.8 GHz at typical left ss_cold at -29.0 dBc.** Cause: the MIM
+    caps are 10 % high at cap wcs, so the trap tuned low. Fix: 0.25 nH, 5.0 GHz at
+    typical, 4.8 GHz at wcs: -30.5 dBc at ss_cold.
+47. **The duty above 55 % came from the gate's even harmonics** (new cause for 14). A
+    waveform with odd harmonics only spends exactly half the cycle above its mean; the
+    gate's nonlinear capacitance adds a common-mode 2f0. Fix: a common-mode 2f0 trap on
+    the gates (2 x 1.0 pF to GM, 0.55 nH to VSS): duty 56.7 to 52.8 % at tt (drv_pout),
+    50 to 54.2 % on vpeak at 0.95 V at every corner (rows duty_high and duty_low met),
+    lowest gate over the code walk -0.143 V at ff_hot (row gate_low met). Supersedes the
+    attempts of 15b and 15c.
+48. **The drain trap cost 0.5 dB at ss_hot on the macro**, where the hand-run had
+    predicted +0.15 dB: the gate peak at ss_hot fell from 1.32 to 1.24 V. Cause not
+    confirmed. Fix: Cp1 and Cp2 each 1 pF lower (1.05 and 0.2 pF) and L2 0.75 nH:
+    13.03 dBm, then 13.21 dBm with the bank of 50.
+49. **Stage-2 coil and switch width.** L2 of 0.65 or 0.85 nH lost 0.3 and 0.2 dB at ss_hot
+    against 0.75 nH; a 2.4 mm switch gave 12.27 dBm (10.66 dBm with 0.65 nH) at ss_hot.
+    The switch stays 3 mm (hand-runs on copies of the run deck).
+50. **The bank's code range moved with the trap.** The old bank gave 5.51 dB at ff_hot
+    with the trap; 1.3 times the units and switches gave 9.93 dB at ss_hot; narrower
+    switches trade ss_hot against ss_cold (1032 um: 5.52 dB at ss_cold; 1200 um: 8.12 dB
+    at ss_hot). Fix: units of 4.03, 8.06, 16.1 pF with switches of 288, 576, 1152 um:
+    6.59, 6.30, 7.89, 6.52 dB at tt, ss_cold, ss_hot, ff_hot (doc/attempts/code_range-3.md).
+51. **Zero-voltage turn-on not reached (open).** What failed: vd_on 1.14 V and drain
+    efficiency 41.2 % at tt against 0.3 V and 55 % (doc/attempts/vd_on-1.md,
+    drain_eff-1.md); hand-runs of the stage alone reached at most 50 % (ideal sine gate,
+    13.4 dBm) and turned on at 0.56 V at best. Cause: with a sine-like gate the switch
+    conducts near the gate's peak only, the drain stays close to a sine about VDDPA
+    (1.8 to 2.6 VDDPA peak), and the Q = 8 coils of the folded lattice lose about a
+    third of the power, so a higher per-drain load did not pay. Not fixed.
+52. **The driver takes 36.6 mW at tt (open).** Against 20 mW (doc/attempts/p_drv-1.md):
+    the class-AB driver's current follows the swing that ss_hot needs at 1.08 V, which
+    is larger at 1.2 V. DC power 121.7 mW at tt against the 100 mW target.
+53. **The wake bench's time step is not set by its largest step** (doc/attempts/wake_cpu-1.md):
+    126 s of CPU at tt; its step is held by truncation error (7.7 ps on average);
+    trtol = 20 gave 77 s on one hand run and is not kept (untried at the other corners).
+54. **The gate dips under -0.2 V at the enable edge (open).** -0.314 V at ff_hot over the
+    enable edge with RF present (vpeak at 0.95 V, row gate_low_en): VGB charges from 0 V
+    in about 60 ns while the driver already swings the gate about a low DC.
+
+Sizes before this re-tune, for the record: Cp1/Cp2 2.45/1.6, then 2.05/1.2, now
+1.05/0.2 pF; bank 2/4/8 pF (switches 660/1320/2640 um), then 3.1/6.2/12.4 (330/660/1320),
+now 4.03/8.06/16.1 (288/576/1152); L2 0.95, now 0.75 nH; VBD mirror 24, now 32 copies.
+
+## Detector bench in two phases (benches/detector.py, detector_loop.py; dev/det.toml)
+
+Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
+
+55. **d_cosim cannot run a second analysis in one ngspice run.** What failed: "mismatched
+    XSPICE/co-simulator input counts: 1/0", and the run stopped. Fix: one transient,
+    paused between the phases with `stop`, `alter` and `resume` (tried first on a small
+    deck).
+56. **`echo $&time[length(time)-1]` is an ngspice error.** Fix: `let` the value first.
+57. **A 10 ps largest step doubled phase 2's time points** (130k against 70k). Fix: 50 ps;
+    phase 1's median step stays 3.6 ps (held by the RF).
+58. **Runs compared across time saw different macros**, because the top and pa_comp were
+    being changed during the runs. Fix: the bench copies the macro's top files into its
+    run folder, so all decks of one run use one macro.
+59. **The bench counted CMPO's edge from a POL swap as a late decision** (5.98 and 6.67 ns),
+    and took the read 4.9 ns after CLK, where d_cosim's 1 ns output delay makes it 3.77 ns
+    after CLK reaches pa_comp. Fix: edges with a POL edge since the last CLK rise are left
+    out, and the read is measured from the tester's commands; worst decision 2.61 ns at
+    ss_cold against the 3.77 ns read.
+60. **Searches ended at their window edges** at code 7 (tt nominal) and codes 0 and 4
+    (ss_cold). Cause: the averaged trip jumps 16 to 32 mV between two adjacent codes, and
+    the polarity difference moved from +30 to -3 mV. Fix: +-64 mV windows. The jump itself
+    is open (doc/attempts/det_err-1.md).
+61. **Phase 2 with EN = 0 would starve the replica.** EN = 0 pulls VBN to 0 in pa_bias. So
+    phase 2 keeps EN = 1 with the RF source at 0 (no 2.4 GHz in the transient), and holds
+    the followers' shared drain DD as well as VDET: otherwise the idle follower's 10 uA
+    leaves DD and lifts the replica's drain by about 0.14 V.
+62. **"doAnalyses: Too many iterations without convergence"** is printed at the first pause;
+    the run continues and its figures agree with the full search at codes 1-7 within 0.1 dB
+    (det_loop, tt): noted, not a failure.
+63. **The detector bench misses det_err and its CPU budget (open).** doc/attempts/det_err-1.md,
+    det_cpu-4.md, det_loop-1.md.
+64. **From pa_det's former comments:** kdiv = 1/2 was tried at ss_cold and widened the tt
+    spread over the codes from 0.24 to 0.70 dB (3/8 kept); C1 was 10 um (the tap fell to
+    0.26 with the wider follower); the follower ran at 2.5 uA (17 ns settling); its drain
+    was separate at 80 kohm and 0.5 pF (VDET rose 18 mV).
+
+## Crossings (doc/crossings.md; dev/cross.toml)
+
+65. **The bank NOR's series pmos sees 1.55 V at slow and cold with VDD 1.32 V (open).**
+    What failed: lv_stress 1.553 V at ss, -40 C, VDD 1.32 V, VDDPA 0.95 V, against 1.45 V
+    (`signoff sim dev/cross.toml vpeak --corner x_ss_cold_hi`). Cause: an out unit's
+    bank-switch gate (Bk, held by the NOR's 4 um nmos) dips to about -0.23 V, pulled by
+    the drain's RF through the switch's gate-drain capacitance, while the pmos's inner
+    node sits at VDD. Tried: 16 um pull-downs: 1.525 V, and the drain peak on the code
+    walk rose from 2.09 to 2.47 V with the faster bank edges (x_ss_cold_hi; 2.14 against
+    1.99 V at ff_hot); reverted. Next: drive Bk with hv devices, or a slower but stronger
+    pull-down. Row lv_stress_ss_cold_hi, pending.
