@@ -41,7 +41,7 @@ loop:
 
 # each block's shortest bench at the crossings (doc/crossings.md); vpeak where VDDPA is 0.95 V
 crossings:
-	@set -e; for c in $(CROSSINGS); do for b in pout wake cmp_offset cmp_swap detector; do \
+	@set -e; for c in $(CROSSINGS); do for b in pout wake cmp_offset cmp_swap detector_uncal; do \
 	  $(SIGNOFF) sim $(CROSS) $$b --corner $$c --samples 0; done; done; \
 	for c in x_ss_cold_hi x_ff_hot_wcs; do $(SIGNOFF) sim $(CROSS) vpeak --corner $$c --samples 0; done
 

@@ -37,8 +37,8 @@ CMPO holds the decision in pa_comp's SR latch until the next rising edge, so the
 as late as the next VTH. d_cosim delivers the tester's outputs (CLK, POL, CODE, the DAC) about
 1 ns after the tester sets them, and the macro's CLK gating adds about 0.1 ns, so the read
 falls about 3.8 ns after CLK rises at pa_comp (t_read_ns, measured from the tester's CLK
-commands and V(xdut.clkg) in each run). pa_comp decides within 2.8 ns for 1 mV at ss_cold
-(cells/pa_comp.sp), and with a regeneration time constant near 0.2 ns the 1 ns left resolves
+commands and V(xdut.clkg) in each run). pa_comp decides within 2.87 ns at 1/16 to 1/8 mV at ss_cold
+(cmp_offset's t_dec_ns, 20 samples), and with a regeneration time constant near 0.2 ns the 1 ns left resolves
 inputs some 100 times smaller. The bench measures it: t_decide_ns is the latest CMPO edge after
 the CLKG rise before it, over phase 2, leaving out the edges that POL makes (pa_comp undoes the
 swap after its latch, so CMPO follows POL while CLK is low); a run where t_decide_ns reaches
@@ -113,7 +113,7 @@ T_QUIET = 10e-9         # RF off to the clearing strobe of phase 2: the tank rin
 
 # Tester (picoseconds).
 T_STROBE = 10_000       # 100 MHz, the plan's CLK maximum; the part is not specified faster
-T_READ = T_STROBE // 2 - 100    # CMPO read 4.9 ns after CLK rises (pa_comp decides within 2.8 ns)
+T_READ = T_STROBE // 2 - 100    # CMPO read 4.9 ns after the tester's CLK (3.8 ns at pa_comp; t_read_ns)
 DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV (phase 2: about P_k, mid-scale 0)
 DAC_BITS = 12
 DAC_MID = 2 ** (DAC_BITS - 1)

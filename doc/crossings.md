@@ -29,9 +29,9 @@ limits are the specification's rows and the project's rows; pdc is a row at tt o
 - hd2 misses -30 dBc at x_ss_cold_hi: the drain trap's MIM is high (cap wcs) and the
   drive strongest (VDD 1.32 V). Kept as the project row `hd2_ss_cold_hi` (pout at ss_cold
   with VDD 1.32 V, VDDPA 0.95 V), pending.
-- pdc is 154.6 mW at x_ss_cold_hi; the specification holds pdc at typical only (133.7 mW
-  budget there is met), so this is listed, not a row: the driver's class-AB current grows
-  with VDD (49 mW here).
+- pdc is 154.6 mW at x_ss_cold_hi; the specification holds pdc at typical only (121.7 mW
+  at tt, met), so this is listed, not a row: the driver's class-AB current grows with VDD
+  (49 mW here).
 - The output row holds at every crossing; x_ss_hot_bcs (13.43 dBm) is no worse than
   ss_hot.
 
@@ -71,4 +71,19 @@ The comparator works at every crossing; its mismatch rows are not rerun here.
 
 ## Detector: the two-phase detector bench (nominal, committed calibration)
 
-@@DET@@
+`signoff sim dev/cross.toml detector_uncal --corner CROSSING` (C_cal = 0); the error below
+applies the committed calibration (c_cal_db = -0.0646, benches/detector_cal.txt) to each
+code's printed powers: error = p_det + C_cal - p_true.
+
+| crossing | err dB, worst code (<= 1.5, nominal) | error per code 0..7 (dB) | harm_db span | mV/dB at code 0 (>= 15) | decision ns | CPU s |
+|---|---|---|---|---|---|---|
+| x_ss_cold_hi | 0.73 | -0.42 -0.32 -0.23 -0.10 +0.08 +0.48 +0.62 +0.73 | -0.22 to +0.79 | 38.0 | 1.28 | 370 |
+| x_ff_hot_lo | 1.02 | -0.79 -0.88 -0.91 -0.96 -1.02 -0.97 -0.99 -0.58 | +0.06 to +0.14 | 18.6 | 1.38 | 320 |
+| x_ff_hot_wcs | 0.69 | -0.64 -0.69 -0.68 -0.60 -0.55 -0.43 -0.27 -0.09 | -0.27 to +0.75 | 23.8 | 0.96 | 320 |
+| x_ss_hot_bcs | 0.96 | -0.67 -0.83 -0.90 -0.96 -0.94 -0.96 -0.91 -0.91 | +0.15 to +0.20 | 15.8 | 2.37 | 298 |
+
+The detector tracks at every crossing with no search at a window edge; nominal, its error
+stays under 1.5 dB but leaves little for mismatch at the low-supply crossings (about
+1 dB of a common offset: at VDD 1.08 V the level reads low at every code), and at
+x_ss_hot_bcs the slope at code 0 is 15.8 mV/dB, just over the plan's 15. Mismatch was not
+run at the crossings.
