@@ -61,10 +61,11 @@
 *   ss_hot). XCbd 2 pF.
 * - VBN: one copy (2.5u/0.5u, about 10 uA) into XMbn, the lv diode that the
 *   detector's reference device mirrors.
-* Power: about 86 Iu from VDD, 1.53 mW at tt (benches/pout.sp, p_bias_mw), over the
-* 1 mW budget by the VGB branch that the wake-up needs. On benches/wake.sp at tt, VGB is
-* within 10 % of final 69 ns after EN (t_bias_ns), set by charging the two gate nodes,
-* over the block table's 40 ns; the output settles within 1 dB at 84 ns (limit 200).
+* Power: 1.66 mW at tt (benches/pout.sp, p_bias_mw, in the whole sign-off run of the
+* README), over the 1 mW budget by the VGB branch that the wake-up needs. On
+* benches/wake.sp at tt (same run), VGB is within 10 % of final 70 ns after EN
+* (t_bias_ns), set by charging the two gate nodes, over the block table's 40 ns; the
+* output settles within 1 dB at 71 ns (limit 200).
 .subckt pa_bias VDD VSS EN VGB VBD VBN
 + wn1=4u rbm=6k wr=240u wd=26u mgb=60 mbd=32 cgb=2p cbd=2p
 * enable: ENB high at EN = 0 (hv inverter)

@@ -128,9 +128,9 @@ machine, and runs `make test`.
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
 thread a run). The detector, cmp_offset, cmp_swap and detector_loop figures are the
-benches' own `cpu_s` in the whole run above; pout, wake, pdown and vpeak were measured with
-`/usr/bin/time` on `signoff sim dev/drv.toml BENCH --corner tt` (pdown at ff_hot, vpeak at
-0.95 V) while other runs shared the machine.
+benches' own `cpu_s` in the whole run above; pout, wake, pdown and vpeak are the user CPU
+seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_hot, vpeak at
+0.95 V), run while other simulations shared the machine.
 
 | bench | corner | CPU s | plan (architecture.md, CI budget) |
 |---|---|---|---|
