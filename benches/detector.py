@@ -16,19 +16,22 @@ Fourier over the whole cycles), the peak of V(RFOUT), and a predicted trip P_k: 
 (an integrator, 1 ns) holds VTH where the replica's output equals VDET on average, so P_k is the
 trip of an ideal comparator and only centres phase 2's searches.
 
-Phase 2, the comparator's trips (T1 to the end, no 2.4 GHz). The RF source's amplitude goes to 0;
-EN stays 1, since EN = 0 pulls pa_bias's VBN and so the replica's current to 0 (cells/pa_bias.sp).
-The bench holds VDET at L_k and DD at DD_k through 1 ohm resistors (1e12 in phase 1: `alter`),
-code by code: without the held drain the idle follower's 10 uA would leave DD and lift the
-replica's drain by about 0.14 V. For each code the tester searches VTH through CMPO by
-successive approximation, once with POL = 0 and once with POL = 1, with a DAC of 0.5 mV steps
+Phase 2, the comparator's trips (T1 to the tester's DONE, no 2.4 GHz). The RF source's amplitude
+goes to 0 (and its period to 1 s, so that it sets no breakpoints); EN stays 1, since EN = 0 pulls
+pa_bias's VBN and so the replica's current to 0 (cells/pa_bias.sp). The bench holds VDET at L_k
+and DD at DD_k through 1 ohm resistors (1e12 in phase 1: `alter`), k the code on the CODE pins
+(B sources select the levels that the pause set): without the held drain the idle follower's
+10 uA would leave DD and lift the replica's drain by about 0.14 V. For each code the tester
+searches VTH through CMPO, once with POL = 0 and once with POL = 1, with a DAC of 0.5 mV steps
 about P_k; the trip is the mean of the two polarities' levels (that cancels the comparator's
-offset). Search plan (STEP2, BITS2_* below): 2 mV steps; code 0 +-64 mV about P_k (POL = 0) and
-about the POL = 0 trip (POL = 1); codes 1-7 +-64 mV about P_k plus the last code's POL = 0
-distance from it (POL = 0), +-64 mV about this code's POL = 0 trip plus the last code's
-polarity difference (POL = 1); 96 strobes. A search that ends
-at a window edge fails the run. Each level is known within 1 mV, the average within 1 mV: 0.03
-to 0.06 dB at 30 to 17 mV/dB (the budget's level search: 0.1 dB).
+offset). A search (track_task) strobes at its centre, then 1, 2, 4 .. 32 steps of 2 mV (STEP2,
+LIM2) away in the direction of that decision until CMPO flips, then halves the bracket to one
+step: 2 strobes when the centre is within a step of the trip, 11 at most. Centres: code 0 at
+P_0 (POL = 0) and at that trip (POL = 1); codes 1-7 at P_k plus the last code's POL = 0 distance
+from its prediction (POL = 0), and at this POL = 0 trip plus the last polarity difference
+(POL = 1). A search with no flip within +-64 mV fails the run. Each level is known within 1 mV,
+the average within 1 mV: 0.03 to 0.06 dB at 30 to 17 mV/dB (the budget's level search: 0.1 dB).
+The tester raises DONE after its last read and the run stops there (`stop when`).
 
 Strobe (both phases' tester, and the full search of benches/detector_loop.py): 10 ns, the plan's
 100 MHz CLK (architecture.md, ports). VTH set at the strobe's start, CLK up at +5 ns (VREP
@@ -44,7 +47,10 @@ the CLKG rise before it, over phase 2, leaving out the edges that POL makes (pa_
 swap after its latch, so CMPO follows POL while CLK is low); a run where t_decide_ns reaches
 t_read_ns fails.
 Phase 2 runs at reltol 3e-4 (`option` at the pause): with ngspice's 1e-3 the decisions scatter
-by +-5 mV (doc/failures.md 16); phase 1 keeps 1e-3 (it decides nothing; 3e-4 costs 40 % more).
+by +-5 mV (doc/failures.md 16). Phase 1 decides nothing and runs at 2e-3: against ngspice's 1e-3
+it costs 25 % less CPU (116 against 154 s for phase 1 alone, tt, mismatch sample 1) and moved
+the eight codes' true power by -0.007 to -0.015 dB, their VDET levels and predictions by at most
+0.2 mV (0.01 dB; doc/failures.md 66).
 
 Detector-derived power: the averaged trip through the detector transfer (cells/pa_det.sp, level
 plan). The follower's gate G swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at
@@ -69,7 +75,8 @@ p_det_dbm_K, vtrip_mv_K, harm_db_K, vdet_mv_K (L_k), mv_per_db (code 0 to 1, tri
 power), offset_mv (largest half difference of the two polarities' trips), cal_raw_db (P_true -
 P_det at code 7 before calibration: what the generator needs), c_cal_db, calibrated (0 under
 --uncalibrated), saturated (searches that ended at a window edge; any fails the run),
-t_decide_ns, t_read_ns and cpu_s (CPU seconds of the simulation).
+t_decide_ns, t_read_ns, strobes (phase 2's, with the clearing one) and cpu_s (CPU seconds of the
+simulation).
 
 Run by signoff as a command bench (cell = the leaf cells): it includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero when the simulation fails or a figure
@@ -118,17 +125,12 @@ DAC_LSB = 0.5e-3        # the tester's VTH DAC: 12 bits of 0.5 mV (phase 2: abou
 DAC_BITS = 12
 DAC_MID = 2 ** (DAC_BITS - 1)
 STEP2 = 4               # phase-2 search step: 4 LSB = 2 mV; each level within 1 mV, 0.06 dB at 17 mV/dB
-BITS2_C0 = 6            # code 0, each polarity: +-64 mV (the comparator's raw offset at 0.2 V common
-                        # mode is 8.7 mV sigma at ff_hot, cmp_offset: 7 sigma)
-BITS2_0 = 6             # codes 1-7, POL = 0: +-64 mV about the last code's distance from its prediction
-                        # (that distance moves by about 2 mV a code, but jumped by 16 to 32 mV from one
-                        # code to the next at tt and ss_cold, 10 fixed-seed samples: doc/attempts/det_err-1.md)
-BITS2_1 = 6             # codes 1-7, POL = 1: +-64 mV about this POL = 0 trip plus the last difference
-                        # (that difference fell from +30 to -3 mV from code 3 to 4 in an ss_cold sample)
-
-
-def strobes_of_code(k):
-    return 2 * BITS2_C0 if k == 0 else BITS2_0 + BITS2_1
+LIM2 = 32               # the farthest trial of a search from its centre: 32 steps, +-64 mV (the comparator's raw
+                        # offset at 0.2 V common mode is 8.7 mV sigma at ff_hot, cmp_offset: 7 sigma; the
+                        # POL = 0 trip's distance from its prediction moves by about 2 mV a code but jumped by 16
+                        # to 32 mV from one code to the next, 80 samples of the whole run, README)
+MAX_STROBES2 = 1 + 6 + 4  # one search at most: the centre, 6 doublings to LIM2, 4 halvings from 16 steps to 1
+T_SLACK = 2e-9          # after the tester's last read, before DONE stops the run
 
 
 def phase1_times():
@@ -142,14 +144,9 @@ def phase1_times():
     return steps, windows
 
 
-def phase2_times():
-    """Start (s) of each code's segment in phase 2, and the end of the run."""
-    t = T1 + T_QUIET + T_STROBE * 1e-12      # after the one clearing strobe
-    starts = []
-    for k in range(8):
-        starts.append(t)
-        t += strobes_of_code(k) * T_STROBE * 1e-12
-    return starts, t + 2e-9
+def phase2_bound():
+    """Latest end (s) of phase 2: every search at its most strobes; the run stops at DONE."""
+    return T1 + T_QUIET + (1 + 16 * MAX_STROBES2) * T_STROBE * 1e-12 + T_SLACK
 
 
 def sar_task():
@@ -162,9 +159,58 @@ def sar_task():
         dac = lo + trial * step;
         #({T_STROBE // 2}) clk = 1;
         #({T_READ}) if (cmpo === 1'b1) r = trial;
+        $display("RD %0d %0d %0d %0d", k, pol, lo + trial * step, (cmpo === 1'b1) ? 1 : 0);
         #({T_STROBE // 2 - T_READ}) clk = 0;
       end
       $display("TRIP %0d %0d %0d %0d %0d %0d", k, pol, lo, r, step, (1 << bits) - 1);
+    end
+  endtask
+"""
+
+
+def track_task():
+    """Verilog: one strobe, and the two-phase bench's search (expand, then halve) with POL held."""
+    return f"""  task strobe(input integer level, output integer d);   // VTH set, CLK up, CMPO read, CLK down
+    begin
+      dac = level;
+      #({T_STROBE // 2}) clk = 1;
+      $display("STB %0d", $time);
+      #({T_READ}) d = (cmpo === 1'b1) ? 1 : 0;
+      $display("RD %0d %0d %0d %0d", code, pol, level, d);
+      #({T_STROBE // 2 - T_READ}) clk = 0;
+    end
+  endtask
+  // From the centre c (a DAC level), trials c +- n * step with n = 1, 2, 4 .. {LIM2} away from the
+  // first decision until CMPO flips, then halving: lo is the highest level read 1 (the detected level
+  // above VTH) and lo + step the lowest read 0. sat = 1 when no flip came within {LIM2} steps.
+  task track(input integer c, output integer lo, output integer sat);
+    integer a, b, n, m, d, found;
+    begin
+      found = 0; n = 1;
+      strobe(c, d);
+      if (d) begin
+        a = 0; b = 0;
+        while (!found && n <= {LIM2}) begin
+          strobe(c + n * step, d);
+          if (d) a = n; else begin b = n; found = 1; end
+          n = n * 2;
+        end
+      end else begin
+        a = 0; b = 0;
+        while (!found && n <= {LIM2}) begin
+          strobe(c - n * step, d);
+          if (d) begin a = -n; found = 1; end else b = -n;
+          n = n * 2;
+        end
+      end
+      sat = !found;
+      if (found)
+        while (b - a > 1) begin
+          m = (a + b) / 2;
+          strobe(c + m * step, d);
+          if (d) a = m; else b = m;
+        end
+      lo = c + a * step;
     end
   endtask
 """
@@ -174,7 +220,6 @@ def tester_two_phase():
     """The tester of the two-phase bench: code steps (phase 1), then the searches (phase 2)."""
     steps, _ = phase1_times()
     step_ps = [round(s * 1e12) for s in steps]
-    starts, _ = phase2_times()
     p2_ps = round((T1 + T_QUIET) * 1e12)
     lines = []
     for k in range(1, 8):
@@ -183,63 +228,57 @@ def tester_two_phase():
     return f"""`timescale 1ps/1ps
 // detector bench tester (generated by benches/detector.py), two phases.
 // Phase 1: codes 0-7 under the running PA, no strobe. Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
-// (dac_rel = dac - {DAC_MID}); the bench holds VDET and DD at code k's phase-1 levels.
-module det_tester(cmpo, clk, pol, code, dac);
+// (dac_rel = dac - {DAC_MID}); the bench holds VDET and DD at the phase-1 levels of the code set.
+module det_tester(cmpo, clk, pol, code, done, dac);
   input cmpo;
-  output reg clk, pol;
+  output reg clk, pol, done;
   output reg [2:0] code;
   output reg [{DAC_BITS - 1}:0] dac;
-  integer k, b, r, lo, trial, t0, t1, d01, rel0, bits, step;
-{sar_task()}
+  integer k, d, step, lo0, lo1, e0, e1, t0, t1, rel0, d01;
+{track_task()}
   initial begin
-    clk = 0; pol = 0; code = 0; dac = {DAC_MID};
+    clk = 0; pol = 0; code = 0; done = 0; dac = {DAC_MID};
 {phase1}
     #({p2_ps - step_ps[7]});
     // phase 2: one strobe clears the latch, then the searches
-    #({T_STROBE // 2}) clk = 1;
-    #({T_STROBE // 2}) clk = 0;
     step = {STEP2};
+    strobe({DAC_MID}, d);
     for (k = 0; k < 8; k = k + 1) begin
       code = k;
       $display("SEG %0d %0d", k, $time);
       pol = 0;
-      if (k == 0) begin
-        bits = {BITS2_C0}; lo = {DAC_MID} - {2 ** (BITS2_C0 - 1)} * step - step / 2;
-      end else begin
-        bits = {BITS2_0}; lo = {DAC_MID} + rel0 - {2 ** (BITS2_0 - 1)} * step - step / 2;
-      end
-      search;
-      t0 = lo + r * step + step / 2;
+      track((k == 0) ? {DAC_MID} : {DAC_MID} + rel0, lo0, e0);
+      $display("TRK %0d 0 %0d %0d", k, lo0, e0);
+      t0 = lo0 + step / 2;
       rel0 = t0 - {DAC_MID};
       pol = 1;
-      if (k == 0) begin
-        bits = {BITS2_C0}; lo = t0 - {2 ** (BITS2_C0 - 1)} * step - step / 2;
-      end else begin
-        bits = {BITS2_1}; lo = t0 + d01 - {2 ** (BITS2_1 - 1)} * step - step / 2;
-      end
-      search;
-      t1 = lo + r * step + step / 2;
+      track((k == 0) ? t0 : t0 + d01, lo1, e1);
+      $display("TRK %0d 1 %0d %0d", k, lo1, e1);
+      t1 = lo1 + step / 2;
       d01 = t1 - t0;
     end
     $display("END %0d", $time);
+    #({round(T_SLACK * 1e12)}) done = 1;
   end
 endmodule
 """
 
 
-def bridges(vth_expr, vvp="det_tester.vvp"):
-    """The tester's d_cosim instance, its bridges and its VTH source (VTH through 50 ohm)."""
+def bridges(vth_expr, vvp="det_tester.vvp", done=False):
+    """The tester's d_cosim instance, its bridges and its VTH source (VTH through 50 ohm).
+    done: the tester has a DONE output after CODE (the two-phase tester), bridged to node DONE."""
     dac_out = " ".join(f"d{i}" for i in reversed(range(DAC_BITS)))
     dac_an = " ".join(f"a{i}" for i in reversed(range(DAC_BITS)))
+    done_d, done_bridge = ("done_d ", "adone [done_d] [DONE] dac_bit\n") if done else ("", "")
     return f"""* the tester (Verilog) and its bridges; every delay set here
-atst [cmpo_d] [clk_d pol_d c2_d c1_d c0_d {dac_out}] tester
+atst [cmpo_d] [clk_d pol_d c2_d c1_d c0_d {done_d}{dac_out}] tester
 .model tester d_cosim simulation="ivlng" sim_args=["./{vvp}"]
 acmp [CMPO] [cmpo_d] adc_cmpo
 .model adc_cmpo adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12
 alog [clk_d pol_d c2_d c1_d c0_d] [CLK POL CODE2 CODE1 CODE0] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=50p t_fall=50p
 adac [{dac_out}] [{dac_an}] dac_bit
-.model dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
+{done_bridge}.model dac_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
 BVTH VTHS 0 V = {vth_expr}
 RVTH VTHS VTH 50
 """
@@ -279,48 +318,62 @@ xdut RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA 0 osapa2
 """
 
 
+def code_select(prefix):
+    """B-source expression: node {prefix}K's voltage for the code K on the CODE pins, each
+    pin's level over VDD as its bit (a code between two is a mix of theirs for the 50 ps of an edge)."""
+    terms = []
+    for k in range(8):
+        bits = "*".join(f"v(CODE{i})" if (k >> i) & 1 else f"({{vdd}} - v(CODE{i}))" for i in (2, 1, 0))
+        terms.append(f"v({prefix}{k})*{bits}")
+    return "(" + " + ".join(terms) + ") / ({vdd}*{vdd}*{vdd})"
+
+
 def deck_two_phase(header, netlist, includes, tmax):
     _, windows = phase1_times()
-    starts, t_end = phase2_times()
     vth = f"(1 - v(ph))*v(sv) + v(ph)*(v(pred) + {DAC_LSB}*({dac_sum()} - {DAC_MID}))"
-    meas = []
+    meas, hold = [], []
     for k, (a, b) in enumerate(windows):
         meas += [f"meas tran l{k} avg v(xdut.vdet) from={a:.6e} to={b:.6e}",
                  f"meas tran dd{k} avg v(xdut.xdet.dd) from={a:.6e} to={b:.6e}",
                  f"meas tran pr{k} avg v(sv) from={a:.6e} to={b:.6e}",
                  f'echo "LVL {k} $&l{k} $&dd{k} $&pr{k}"']
-    pause = []
-    for k in range(8):
-        if k > 0:
-            pause += ["delete all", f"stop when time > {starts[k] - 1e-12:.6e}", "resume"]
-        pause += [f"alter vhd dc = $&l{k}", f"alter vhdd dc = $&dd{k}", f"alter vpred dc = $&pr{k}"]
-    off = "[ 0 0 0 62.5p 62.5p 145.833p 416.667p ]"
+        hold += [f"alter vl{k} dc = $&l{k}", f"alter vd{k} dc = $&dd{k}", f"alter vp{k} dc = $&pr{k}"]
+    sources = "\n".join(f"VL{k} hl{k} 0 0\nVD{k} hdd{k} 0 0\nVP{k} hp{k} 0 0" for k in range(8))
+    # the RF off: amplitude 0 and a period of 1 s, so that the pulse's corners set no breakpoints
+    # (at 416.667 ps they held phase 2's step near 10 ps: 66k against 38k time points)
+    off = "[ 0 0 0 62.5p 62.5p 145.833p 1 ]"
     nl = "\n"
-    return macro_lines(header, netlist, includes, "detector bench, two phases: osapa24 in test mode, codes 0-7") + f"""{bridges(vth)}
+    return macro_lines(header, netlist, includes, "detector bench, two phases: osapa24 in test mode, codes 0-7") + f"""{bridges(vth, done=True)}
 * phase 1: the servo that predicts each trip (VTH where V(VREP) = V(VDET) on average), 1 ns
 BSV 0 sv I = 1e-3*(v(xdut.vdet) - v(xdut.vrep))
 CSV sv 0 1p
 RSV sv 0 1g
-* phase 2: VDET and the followers' drain DD held at code k's phase-1 levels (1e12: open)
+* phase 1 at reltol 2e-3 (see the docstring); the pause sets 3e-4 for phase 2's decisions
+.options reltol=2e-3
+* phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
+* at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1
 VPH ph 0 0
-VPRED pred 0 0
-VHD hd 0 0
-VHDD hdd 0 0
+{sources}
+BHD hd 0 V = {code_select("hl")}
+BHDD hdd 0 V = {code_select("hdd")}
+BPRED pred 0 V = {code_select("hp")}
 RHD xdut.vdet hd 1e12
 RHDD xdut.xdet.dd hdd 1e12
 .control
-save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv)
+save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv) v(done)
 stop when time > {T1:.6e}
-tran {tmax} {t_end:.6e} 0 {tmax}
+tran {tmax} {phase2_bound():.6e} 0 {tmax}
 {nl.join(meas)}
 alter @v.xsrc.vp[pulse] = {off}
 alter @v.xsrc.vn[pulse] = {off}
+{nl.join(hold)}
 alter vph dc = 1
 alter rhd = 1
 alter rhdd = 1
 option reltol=3e-4
-{nl.join(pause)}
 delete all
+* phase 2 ends when the tester raises DONE after its last read; phase2_bound() is a bound
+stop when v(DONE) > 0.5
 resume
 let tend = time[length(time) - 1]
 echo "TEND $&tend"
@@ -375,7 +428,8 @@ def parse_trips(log, who):
 
 
 def trip_levels(trips, k):
-    """DAC values (LSB, fractional) of code k's two trips, and how many ended at a window edge."""
+    """DAC values (LSB, fractional) of code k's two trips from a SAR (parse_trips), and how many
+    ended at a window edge."""
     levels, edge = [], 0
     for pol in (0, 1):
         lo, r, step, top = trips[k, pol]
@@ -384,17 +438,27 @@ def trip_levels(trips, k):
     return levels, edge
 
 
-def clk_commands():
-    """Times (s) at which the tester raises CLK in phase 2 (the clearing strobe, then every search strobe)."""
-    starts, _ = phase2_times()
-    t0 = T1 + T_QUIET
-    cmds = [t0 + 0.5 * T_STROBE * 1e-12]
-    for k in range(8):
-        cmds += [starts[k] + (n + 0.5) * T_STROBE * 1e-12 for n in range(strobes_of_code(k))]
+def parse_tracks(log, who):
+    """The two-phase tester's searches: {(k, pol): (trip in DAC LSB, edge)}, the trip halfway
+    between the highest level read 1 and the level a step above it."""
+    tracks = {}
+    for k, pol, lo, edge in re.findall(r"(?m)^TRK (\d) (\d) (-?\d+) ([01])\s*$", log):
+        tracks[int(k), int(pol)] = (int(lo) + 0.5 * STEP2, int(edge))
+    if len(tracks) != 16:
+        sys.exit(f"{who}: the tester reported {len(tracks)} of 16 searches")
+    return tracks
+
+
+def clk_commands(log, who):
+    """Times (s) at which the two-phase tester raised CLK (its STB lines: the clearing strobe of
+    phase 2, then every search strobe)."""
+    cmds = [int(t) * 1e-12 for t in re.findall(r"(?m)^STB (\d+)\s*$", log)]
+    if len(cmds) < 1 + 16 * 2:
+        sys.exit(f"{who}: the tester reported {len(cmds)} strobes, fewer than 16 searches take")
     return np.array(cmds)
 
 
-def decision_times(t, cmpo, clk, pol, vdd, t_from):
+def decision_times(t, cmpo, clk, pol, vdd, t_from, cmds):
     """(latest delay from a CLKG rising edge to a CMPO edge that a decision made, the time of that
     edge, the largest delay from the tester's CLK command to CLKG's rise, the number of edges),
     over t >= t_from. A CMPO edge with a POL edge between it and the last CLKG rise is the swap's:
@@ -410,7 +474,6 @@ def decision_times(t, cmpo, clk, pol, vdd, t_from):
         return np.array(out)
     clk_up = crossings(clk, True)
     clk_up = clk_up[clk_up >= t_from]
-    cmds = clk_commands()
     if len(clk_up) != len(cmds):
         sys.exit(f"detector: CLK rose {len(clk_up)} times in phase 2, the tester strobed {len(cmds)} times")
     clk_delay = float(np.max(clk_up - cmds))
@@ -445,14 +508,15 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
             sys.exit(f"{who}: phase 1 read code {k}'s levels as '{l} {dd} {pr}'")
     if len(levels) != 8:
         sys.exit(f"{who}: phase 1 read {len(levels)} of 8 codes' levels")
-    trips = parse_trips(log, who)
-    segs = {int(k): int(t) * 1e-12 for k, t in re.findall(r"(?m)^SEG (\d) (\d+)\s*$", log)}
-    starts, t_end = phase2_times()
-    if len(segs) != 8 or any(abs(segs[k] - starts[k]) > 1e-12 for k in range(8)):
-        sys.exit(f"{who}: the tester's phase-2 segments {segs} are not the bench's {starts}")
+    tracks = parse_tracks(log, who)
+    cmds = clk_commands(log, who)
+    segs = [int(t) * 1e-12 for k, t in re.findall(r"(?m)^SEG (\d) (\d+)\s*$", log)]
+    ends = [int(t) * 1e-12 for t in re.findall(r"(?m)^END (\d+)\s*$", log)]
+    if len(segs) != 8 or segs != sorted(segs) or segs[0] < T1 + T_QUIET or len(ends) != 1:
+        sys.exit(f"{who}: the tester's phase-2 segments {segs} and end {ends} are not eight codes in order")
     tend = re.findall(r"(?m)^TEND (\S+)\s*$", log)
-    if len(tend) != 1 or float(tend[0]) < t_end - 1e-9:
-        sys.exit(f"{who}: the transient ended before the last search ({tend})")
+    if len(tend) != 1 or float(tend[0]) < ends[0]:
+        sys.exit(f"{who}: the transient ended before the last search ({tend}, the tester's end {ends})")
 
     t, (rfout, vdet) = read_pairs(work / "p1.txt")
     t2, (cmpo, clk, pol) = read_pairs(work / "p2.txt", keep=True)
@@ -460,14 +524,15 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     res = {"cpu_s": cpu_s, "saturated": 0, "offset": 0.0}
     for k in range(8):
         l, dd, pr = levels[k]
-        dac, edge = trip_levels(trips, k)
-        res["saturated"] += edge
+        dac = [tracks[k, pol][0] for pol in (0, 1)]
+        res["saturated"] += tracks[k, 0][1] + tracks[k, 1][1]
         lv = [pr + DAC_LSB * (d - DAC_MID) for d in dac]
         p_true, harm = fundamental(t, rfout, *windows[k])
         res[k] = {"vtrip": 0.5 * (lv[0] + lv[1]), "p_true": p_true, "harm": harm, "vdet": l,
-                  "pred": pr, "dd": dd}
+                  "pred": pr, "dd": dd, "trip_v": lv}
         res["offset"] = max(res["offset"], 0.5 * abs(lv[0] - lv[1]))
-    t_dec, t_when, clk_delay, n_edges = decision_times(t2, cmpo, clk, pol, vdd, T1 + T_QUIET)
+    res["strobes"] = len(cmds)
+    t_dec, t_when, clk_delay, n_edges = decision_times(t2, cmpo, clk, pol, vdd, T1 + T_QUIET, cmds)
     if n_edges == 0:
         sys.exit(f"{who}: CMPO never moved in phase 2: the comparator did not decide")
     t_read = T_READ * 1e-12 - clk_delay       # the tester's read, after CLK's rise at pa_comp
@@ -514,9 +579,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--include", action="append", default=None,
                         help="macro file to include, relative to the project root (repeatable)")
-    parser.add_argument("--tmax-ps", type=float, default=50,
-                        help="largest time step (default 50 ps: under the RF the step is held near 3.5 ps by "
-                        "truncation error; with the RF off a 10 ps cap would double phase 2's time points)")
+    parser.add_argument("--tmax-ps", type=float, default=100,
+                        help="largest time step (default 100 ps: under the RF the step is held near 3.6 ps by "
+                        "truncation error; with the RF off 50 ps cost 3 %% more CPU, 200 ps moved code 7's "
+                        "trips by 4 mV)")
     parser.add_argument("--uncalibrated", action="store_true",
                         help="run with C_cal = 0 and no calibration file (benches/detector_cal.py only)")
     args = parser.parse_args()
@@ -545,6 +611,7 @@ def main():
     print(f"c_cal_db = {c_cal:.4f}")
     print(f"calibrated = {0 if args.uncalibrated else 1}")
     print(f"saturated = {res['saturated']}")
+    print(f"strobes = {res['strobes']}")
     print(f"t_decide_ns = {1e9 * res['t_decide']:.3f}")
     print(f"t_read_ns = {1e9 * res['t_read']:.3f}")
     print(f"cpu_s = {res['cpu_s']:.1f}")

@@ -11,9 +11,11 @@ At one corner, nominal devices, two ngspice runs on the same netlist:
    Timing as the tester's: one clearing strobe at the start, the first search at 40 ns, 15 ns
    after each code step (the first decision 20 ns after it), 10 ns strobes (100 MHz) with the
    read point of benches/detector.py. Each search is centred on the two-phase bench's trip of
-   that code and polarity, 1 mV steps: POL = 0 +-16 mV (5 bits), POL = 1 +-16 mV (5 bits) about
-   this search's POL = 0 trip plus the two-phase polarity difference. A search that ends at a
-   window edge fails the run: the two would then differ by more than 16 mV (about 0.6 dB).
+   that code and polarity, 1 mV steps: POL = 0 +-16 mV (5 bits; +-32 mV, 6 bits, at code 0),
+   POL = 1 +-16 mV (5 bits) about this search's POL = 0 trip plus the two-phase polarity
+   difference. A search that ends at a
+   window edge fails the run: the two would then differ by more than the window (16 mV is about
+   0.6 dB).
    .options reltol=3e-4 throughout (decisions under the RF; doc/failures.md 16).
 
 Both trips go through the same transfer; the calibration constant cancels. Prints
@@ -36,6 +38,8 @@ FIRST_PS = 40_000       # first search after the start: code 0 as the two-phase 
 SETTLE_PS = 15_000      # wait after each code step
 STEP_F = 2              # 1 mV (2 LSB of 0.5 mV)
 BITS_F0 = 5             # POL = 0: +-16 mV about the two-phase trip
+BITS_F0_C0 = 6          # POL = 0 at code 0: +-32 mV (the full search read code 0 19 mV above the two-phase
+                        # bench at ss_cold, nominal, and 12 mV at tt: doc/attempts/det_loop-3.md)
 BITS_F1 = 5             # POL = 1: +-16 mV about POL = 0's trip plus the two-phase polarity difference
                         # (+-8 mV: 5 of 8 POL = 1 searches ended at the top, tt nominal, doc/attempts/det_loop-1.md)
 
@@ -69,7 +73,11 @@ module det_tester(cmpo, clk, pol, code, dac);
       end
       $display("WIN %0d %0d", k, $time);
       pol = 0;
-      bits = {BITS_F0}; lo = c0[k] - {2 ** (BITS_F0 - 1)} * step - step / 2;
+      if (k == 0) begin
+        bits = {BITS_F0_C0}; lo = c0[k] - {2 ** (BITS_F0_C0 - 1)} * step - step / 2;
+      end else begin
+        bits = {BITS_F0}; lo = c0[k] - {2 ** (BITS_F0 - 1)} * step - step / 2;
+      end
       search;
       t0 = lo + r * step + step / 2;
       pol = 1;
@@ -83,7 +91,7 @@ endmodule
 
 
 def t_stop_s():
-    strobes = 1 + 8 * (BITS_F0 + BITS_F1)
+    strobes = 1 + BITS_F0_C0 + 7 * BITS_F0 + 8 * BITS_F1
     return (FIRST_PS + 7 * SETTLE_PS + (strobes - 1) * det.T_STROBE + 2_000) * 1e-12
 
 
@@ -105,7 +113,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--include", action="append", default=None,
                         help="macro file to include, relative to the project root (repeatable)")
-    parser.add_argument("--tmax-ps", type=float, default=50, help="largest time step, two-phase (detector.py's)")
+    parser.add_argument("--tmax-ps", type=float, default=100, help="largest time step, two-phase (detector.py's)")
     parser.add_argument("--full-tmax-ps", type=float, default=10,
                         help="largest time step of the full search (the tester's bench as it was run before)")
     args = parser.parse_args()
@@ -120,14 +128,8 @@ def main():
     if two["saturated"]:
         sys.exit(f"detector_loop: {two['saturated']} two-phase searches ended at a window edge")
     # the two-phase trips per polarity, in DAC LSB of absolute VTH
-    log2 = (work / "detector.log").read_text()
-    trips2 = det.parse_trips(log2, "detector_loop")
-    c0, c1 = [], []
-    for k in range(8):
-        dac, _ = det.trip_levels(trips2, k)
-        lv = [two[k]["pred"] + det.DAC_LSB * (d - det.DAC_MID) for d in dac]
-        c0.append(round(lv[0] / det.DAC_LSB))
-        c1.append(round(lv[1] / det.DAC_LSB))
+    c0 = [round(two[k]["trip_v"][0] / det.DAC_LSB) for k in range(8)]
+    c1 = [round(two[k]["trip_v"][1] / det.DAC_LSB) for k in range(8)]
 
     (work / "det_full.v").write_text(tester_full(c0, c1))
     subprocess.run(["iverilog", "-g2012", "-o", "det_full.vvp", "det_full.v"], cwd=work, check=True)

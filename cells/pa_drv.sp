@@ -8,8 +8,9 @@
 *   S1P, S1N   stage-1 drains: coil loads to VDD in the top (dev/drv_top.md)
 *   S2P, S2N   stage-2 drains: coil loads to VDD in the top; they resonate the switch
 *              gates through CC2P/CC2N
-*   G1, G2     switch gates of pa_core (DC from VGB through pa_core's 500 ohm); G1 in
-*              phase with RFIP: INP -> S1P (inverted) -> X2P -> S2P (inverted back) -> G1
+*   G1, G2     switch gates of pa_core (DC from VGB through pa_core's 500 ohm; lifted by
+*              this cell's start-up kick for about 32 ns after EN); G1 in phase with
+*              RFIP: INP -> S1P (inverted) -> X2P -> S2P (inverted back) -> G1
 *
 * Topology: two pseudo-differential common-source stages of sg13_hv_nmos (every drain
 * swings above VDD, to about 2 V, so no lv device sits on a drain: R4/R5 stress rule),
@@ -81,4 +82,31 @@ XF2 T2 ENF VSS VSS sg13_hv_nmos w=150u l=0.45u ng=15 m=10
 * gate. RC with pa_core's gate bias resistor: see pa_core.
 XCC2P S2P G1 cap_cmim w=152.8u l=152.8u
 XCC2N S2N G2 cap_cmim w=152.8u l=152.8u
+* gate start-up kick (R4, G4). The gate's DC node (about 42 pF) follows VGB only through
+* pa_core's 500 ohm (21 ns), and VGB starts from 0 V, while this stage swings the gate
+* within 10 ns of EN: without the kick the gate dips to -0.41 V from power-down and
+* to -0.31 V after vpeak's 20 ns of EN = 0 (ff_hot; doc/failures.md 54). KICK = EN and
+* not KD is high for about 32 ns after EN rises (ff_hot); meanwhile XKG1, XKG2, hv
+* source followers from VDD, lift each gate toward KICK - Vth and catch its troughs
+* (-0.11 V at worst, 7 ns after EN, vpeak at ff_hot), and the gate then settles to VGB
+* through the 500 ohm.
+* At EN = 0, KICK = 0 and no branch of the kick conducts (R6).
+* XPk (hv 2 um, about 2.3 kohm: Ron*W 4566 ohm*um) empties XCK within a few ns of EN
+* falling, so vpeak's 20 ns of EN = 0 re-arms it.
+XPk KD ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* KD: 40 kohm of rppd (0.5 x 75 um) into 1 pF of cap_cmim (25.8 um square), RC about 40 ns
+XRK ENF KD VSS rppd w=0.5u l=75u
+XCK KD VSS cap_cmim w=25.8u l=25.8u
+* KICK = NOR(ENB, KD), hv; it drives the followers' 200 um of gate (about 0.4 pF):
+* KICK reached 1.28 V 2 ns after EN (ff_hot)
+XKn1 KICK ENB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XKn2 KICK KD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XKp1 KM ENB VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2
+XKp2 KICK KD KM VDD sg13_hv_pmos w=16u l=0.45u ng=2
+* followers: hv (the gate peaks at 1.70 V during the kick, vpeak at ff_hot), 100 um
+* each: about 7 mA at VGS 1.3 V (tables, ff_hot, 73.5 uA/um), enough to hold the trough
+* over -0.2 V 7 ns after EN at ff_hot (50 um leave -0.18 V there).
+* Off, they load each gate with their junction and overlap: 0.016 dB less at ss_hot
+XKG1 VDD KICK G1 VSS sg13_hv_nmos w=100u l=0.45u ng=10
+XKG2 VDD KICK G2 VSS sg13_hv_nmos w=100u l=0.45u ng=10
 .ends pa_drv

@@ -349,9 +349,21 @@ stage alone with an ideal sine or square gate drive (decks not kept).
 53. **The wake bench's time step is not set by its largest step** (doc/attempts/wake_cpu-1.md):
     126 s of CPU at tt; its step is held by truncation error (7.7 ps on average);
     trtol = 20 gave 77 s on one hand run and is not kept (untried at the other corners).
-54. **The gate dips under -0.2 V at the enable edge (open).** -0.314 V at ff_hot over the
-    enable edge with RF present (vpeak at 0.95 V, row gate_low_en): VGB charges from 0 V
-    in about 60 ns while the driver already swings the gate about a low DC.
+54. **The gate dipped under -0.2 V at the enable edge.** What failed: -0.314 V at ff_hot
+    over the enable edge with RF present (vpeak at 0.95 V, row gate_low_en), -0.406 V when
+    EN rises from power-down (a dev deck; vpeak holds EN low for only 20 ns, in which
+    pa_bias's slow ENB leaves VGB at 0.62 V while pa_core's pull-downs bring the gates'
+    mean to 0.49 V). Cause: the driver reaches full swing within 6 ns of EN, while the
+    gates' DC node (about 42 pF) follows VGB only through pa_core's 500 ohm (21 ns), so the
+    swing rides on a low mean. Charging VGB faster did not help (the 500 ohm is the
+    bottleneck): an ideal 4 mA into VGB for 30 ns, a pmos kick on VGB with an RC timer
+    (-0.248 / -0.302 V from power-down / after vpeak's edge) and an hv pmos kick on the gates
+    (-0.241 / -0.314 V). Fix: a start-up kick in pa_drv, hv source followers from VDD on G1
+    and G2 for about 32 ns after EN (NOR of ENB and an RC-delayed EN), which catch the
+    gate's troughs: -0.159 V at ff_hot (now set by the EN-falling edge), -0.133 V from
+    power-down; wake 35 / 63 / 108 / 24 ns at tt / ss_cold / ss_hot / ff_hot; pout at
+    ss_hot 0.016 dB lower (the followers' junctions), the drain peak at ff_hot 0.1 V higher
+    (`signoff sim` of vpeak, wake and pout on copies of the cells, build/helper_gate/).
 
 Sizes before this re-tune, for the record: Cp1/Cp2 2.45/1.6, then 2.05/1.2, now
 1.05/0.2 pF; bank 2/4/8 pF (switches 660/1320/2640 um), then 3.1/6.2/12.4 (330/660/1320),
@@ -394,6 +406,26 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     0.26 with the wider follower); the follower ran at 2.5 uA (17 ns settling); its drain
     was separate at 80 kohm and 0.5 pF (VDET rose 18 mV).
 
+67. **The averaged trip jumps 16 to 32 mV between two adjacent codes (open, cause found).**
+    What failed: det_err at ss_cold and ss_hot (doc/attempts/det_err-1.md); reproduced as a
+    jump of +26 mV in the averaged trip at VDET near 570 mV (tt, nominal), on a bench that
+    steps the held VDET by hand. Cause: pa_comp's sampling charge kicks VREP. The replica
+    follower gives charge fast but takes it back only through its 10 uA bias, so VREP sits
+    above its static level by an amount that changes with the level (12.4 mV at one level,
+    1.9 mV at the next), and the trip follows. Tried on copies of the cells: the replica as
+    three followers at 30 uA with six sink branches (45 uA more while enabled), and swap
+    drivers in pa_comp driven from both rails; the jump was gone at tt, ss_cold and ss_hot
+    (nominal), not run at ff_hot nor with mismatch (cmp_offset). Not taken: the copies and
+    their tables were lost with the machine's build folder before they were checked at every
+    corner; next attempt at det_err.
+68. **VDET creeps for 20 ns after a code step on the macro.** What failed: 4 to 10 mV left
+    20 ns after a code step (time constant about 12 to 13 ns), where pa_det alone settles in
+    about 15 ns. Part of it is the PA: RFOUT itself still rises at code 0 (8.64 to 8.87 dBm
+    from 5 to 40 ns after the step), the stage's own wake. Phase 1 reads each code at its
+    end; the code-0 gap of det_loop (doc/attempts/det_loop-2.md) most likely comes from this
+    creep and the wake (not confirmed). From runs on copies whose folders were lost as for 67.
+
+
 ## Crossings (doc/crossings.md; dev/cross.toml)
 
 65. **The bank NOR's series pmos sees 1.55 V at slow and cold with VDD 1.32 V (open).**
@@ -405,3 +437,20 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     walk rose from 2.09 to 2.47 V with the faster bank edges (x_ss_cold_hi; 2.14 against
     1.99 V at ff_hot); reverted. Next: drive Bk with hv devices, or a slower but stronger
     pull-down. Row lv_stress_ss_cold_hi, pending.
+
+## Detector bench cost (benches/detector.py; dev/det.toml)
+
+66. **Phase 2 of the detector bench cost as much as it did with the RF off.** What failed:
+    about 670 time points a strobe with nothing moving but pa_det and pa_comp (tt, mismatch
+    sample 1: 65.8k points in phase 2, median step 10 ps). Cause: the RF source was set to
+    amplitude 0 but kept its 416.667 ps period, and each of the pulse's four corners a cycle
+    is a breakpoint, after which ngspice cuts its step. Fix: the period goes to 1 s with the
+    amplitude (37.8k points, 309 to 264 s of CPU for the sample, the same trips at codes 0-6
+    and 4 mV apart at code 7, where the trip sits near the comparator's jump). Then the
+    searches: a fixed 6-bit SAR each (96 strobes) became a search that expands from its
+    centre and halves (44 to 56 strobes a sample), the held levels follow the code pins
+    (no pause a code), and the run stops at the tester's DONE. Phase 1 (154 s of the 264)
+    runs at reltol 2e-3 (116 s; true power -0.007 to -0.015 dB, levels within 0.2 mV of
+    those at 1e-3). chgtol 1e-13 (113 s) moved the levels by up to 0.8 mV and was not taken;
+    trtol 20, vntol 1e-5 and abstol 1e-10 changed nothing; a largest step of 100 to 500 ps
+    in place of 50 ps saved 3 to 5 % (doc/attempts/det_cpu-5.md).
