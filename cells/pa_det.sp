@@ -17,34 +17,32 @@
 *   VDET = peak of G less the follower's VGS and its rectification deficit; VREP = VTH less VGS.
 *   The trip VTH = Vg0 + g * t * Vpk(RFOUT) - D0, g about 0.90, D0 a few mV: the deficit grows
 *   nearly in proportion to the amplitude because the replica runs at 4 times the current
-*   density of the detector follower (equal currents, the replica a quarter of the width).
+*   density of the detector follower (the replica three quarters of the width at three
+*   times the current).
 *   With that ratio the deficit's weak-inversion part (about n*kT/q*ln(...)) and the
 *   replica's extra VGS, n*kT/q*ln(4), are both PTAT and cancel near A = 0.25 V at the tap.
-*   At 10/10 uA and 40u/10u (dev/det_transfer.sp, tt, sine at RFOUT 0.9 to 2.0 V): t 0.291
-*   to 0.294 (the follower's gate capacitance is not linear), g 0.887 to 0.894, and the line
-*   Vtrip - Vg0 = 0.90 * A - 4.0 mV holds within +-0.9 mV (benches/detector.py's transfer);
-*   at ss_cold, sine 0.45 to 1.5 V: g 0.884 to 0.907, the trip 0.52 to 0.80 V, VDET and
-*   VREP 0.16 V at the lowest.
-*   Levels (planned with t = 0.27, g = 0.9; this cut's t * g = 0.26):
-*     ss_cold, code 0 (5.5 dBm, 0.60 V peak): tap 0.16 V, VTH trip 0.54 V, VREP 0.20 V,
-*                                             17 mV per dB (>= 15)
-*     ss_cold, code 7 (13.5 dBm, 1.50 V):     tap 0.40 V, VTH 0.77 V, VREP 0.43 V
-*     ff_hot,  code 7 (17 dBm, 2.24 V):       tap 0.60 V, VTH 1.04 V of 1.32, VREP 0.84 V
+*   At 10/30 uA and 40u/30u (dev/det_transfer.sp, tt, sine at RFOUT 0.9 to 2.0 V): t 0.291
+*   to 0.294 (the follower's gate capacitance is not linear), g 0.884 to 0.892, and the line
+*   Vtrip - Vg0 = 0.90 * A - 4.0 mV holds within -2.0 to +0.3 mV (benches/detector.py's
+*   transfer; the best line, 0.897 * A - 3.9 mV, within +-0.9 mV).
+*   Levels by hand (t = 0.29, g = 0.9, D0 = 4 mV; VREP = trip less the replica's VGS):
+*     ss_cold, code 0 (5.5 dBm, 0.60 V peak): tap 0.17 V, VTH trip 0.56 V, VREP 0.22 V,
+*                                             18 mV per dB (>= 15)
+*     ss_cold, code 7 (13.5 dBm, 1.50 V):     tap 0.44 V, VTH 0.79 V, VREP 0.45 V
+*     ff_hot,  code 7 (17 dBm, 2.24 V):       tap 0.65 V, VTH 1.08 V of 1.32, VREP 0.88 V
 *   Every trip lies inside the VTH window (0 to VDD) and inside pa_comp's input range
 *   (0.15 V to VDD - 0.3 V).
 *   The follower reads the positive peak of RFOUT, not its fundamental: the harmonics at
 *   RFOUT (design review R2) move the reading by harm_db (benches/detector.py prints it
-*   per code). On the macro (python3 benches/detector_cal.py, tt, nominal, 2026-12-22 22:07,
-*   the output stage of that time) harm_db runs from -0.29 dB at code 0 to +0.53 dB at
-*   code 7, and after the code-7 calibration code 0 reads 0.92 dB low: the harmonics are
-*   0.82 dB of it. Comparator: pa_comp; trips and errors per code: benches/detector.py.
+*   per code; its figures at each corner: README, results). Comparator: pa_comp; trips and
+*   errors per code: benches/detector.py.
 * Stress (R4, lv <= 1.45 V): the follower's gate dips to Vg0 - 1.05 t Vpk (harmonics at
 *   -30/-35 dBc add 5%): -0.19 V at ff_hot code 7 (t = 0.29) while its drain sits at
 *   VDD - 0.27 V (RDD and XSWF, hand figure): Vgd 1.24 V (detector bench probe, ff_hot:
 *   G from -0.10 to 1.03 V over the run). At TM = 0 the drains are pulled to VSS and G has
 *   no DC (divider off), so G swings about 0 V with no junction on it (MIM plates, gate,
 *   poly resistor).
-* Current at TM = 1 (tt): 10 (detector) + 10 (replica) + 5 (divider) = 25 uA (<= 50).
+* Current at TM = 1 (tt): 10 (detector) + 30 (replica) + 5 (divider) = 45 uA (<= 50).
 *
 .subckt pa_det VDD VSS TM VBN RFOUT VTH VDET VREP
 
@@ -92,17 +90,17 @@ XPNB VBN TM NB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- drain supply of both followers ----------------------------------------------------------
-* One switch and one drain node DD for both followers: w=2u l=0.5u, 3.7 kohm
-* (tables/sg13_lv_pmos_switch.csv, ss_cold, L=0.5: 7432 ohm*um): 46 mV at 12.5 uA.
-XSWF DS TMB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-* RDD 10 kohm (rhigh w=0.5u l=3.0u: 3.24 kohm/um + 0.3 kohm) drops 0.2 V at the 20 uA of both
+* One switch and one drain node DD for both followers: w=4u l=0.5u, 1.9 kohm
+* (tables/sg13_lv_pmos_switch.csv, ss_cold, L=0.5: 7432 ohm*um): 74 mV at the 40 uA of both.
+XSWF DS TMB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+* RDD 5 kohm (rhigh w=0.5u l=1.45u: 3.24 kohm/um + 0.3 kohm) drops 0.2 V at the 40 uA of both
 * followers (stress margin, above); CDD 1 pF (two 0.5 pF units) feeds the follower's peak current.
 * The drains are one node on purpose: a follower in weak inversion moves its source by about
 * 0.1 of any drain step (block run, tt), and the replica on the same node moves alike, so the
-* trip does not see DD's droop while CH charges; DD's time constant is 10 ns.
-* XSWF drops 74 mV at 20 uA (ss_cold), so DD sits at VDD - 0.27 V.
+* trip does not see DD's droop while CH charges; DD's time constant is 5 ns.
+* So DD sits at VDD - 0.27 V (ss_cold).
 * Pulled to VSS at TM = 0 (XPDD) so the followers hold no voltage while G swings.
-XRDD DS DD VSS rhigh w=0.5u l=3.0u
+XRDD DS DD VSS rhigh w=0.5u l=1.45u
 XCDD DD VSS cap_cmim w=18.3u l=18.3u
 XCDR DD VSS cap_cmim w=18.3u l=18.3u
 XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -129,16 +127,32 @@ XMS3 VDET NB S3 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMS4 S3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * --- replica follower ------------------------------------------------------------------------
-* The detector's follower at a quarter of its width and the same current (4 times the
-* density, 1 uA/um), on the detector's drain node DD. Vt sigma 3.9/sqrt(10) = 1.23 mV.
-* No hold capacitor: VREP must follow VTH within a strobe (10 ns).
+* Three copies of a quarter of the detector's follower (10u each, 30u in all) at 30 uA: the
+* detector's density times 4 (1 uA/um), on the detector's drain node DD. Vt sigma
+* 3.9/sqrt(30) = 0.71 mV. Each strobe pa_comp's sampling gate takes a charge from VREP and
+* gives it back: the follower sources charge fast but sinks it only at its bias current, so
+* with 10 uA VREP stood 2 to 12 mV above its static level by an amount that changed with
+* the level, and the averaged trip jumped by up to 26 mV between two adjacent levels
+* (doc/failures.md 67); at 30 uA the sink recovers three times as fast.
+* No hold capacitor: VREP must follow VTH within a strobe (10 ns). Separate instances (one
+* mismatch draw each).
 XMR DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
+XMRB DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
+XMRC DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
 * CR: 100 fF on VREP: takes the comparator's kickback (against 1 pF on VDET) and still
-* slews at 10 uA / 100 fF = 100 mV/ns when VTH steps down.
+* slews at 30 uA / 100 fF = 300 mV/ns when VTH steps down.
 XCR VREP VSS cap_cmim w=8.2u l=8.2u
-* Replica sink: 2 parallel branches of 2 series copies = 10 uA, as the detector's.
+* Replica sink: 6 parallel branches of 2 series copies of the pa_bias diode = 30 uA.
 XMR1 VREP NB R1 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMR2 R1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMR3 VREP NB R3 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMR4 R3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR5 VREP NB R5 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR6 R5 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR7 VREP NB R7 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR8 R7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR9 VREP NB R9 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR10 R9 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR11 VREP NB R11 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMR12 R11 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends pa_det

@@ -406,18 +406,16 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     0.26 with the wider follower); the follower ran at 2.5 uA (17 ns settling); its drain
     was separate at 80 kohm and 0.5 pF (VDET rose 18 mV).
 
-67. **The averaged trip jumps 16 to 32 mV between two adjacent codes (open, cause found).**
+67. **The averaged trip jumped 16 to 32 mV between two adjacent codes.**
     What failed: det_err at ss_cold and ss_hot (doc/attempts/det_err-1.md); reproduced as a
     jump of +26 mV in the averaged trip at VDET near 570 mV (tt, nominal), on a bench that
     steps the held VDET by hand. Cause: pa_comp's sampling charge kicks VREP. The replica
-    follower gives charge fast but takes it back only through its 10 uA bias, so VREP sits
-    above its static level by an amount that changes with the level (12.4 mV at one level,
-    1.9 mV at the next), and the trip follows. Tried on copies of the cells: the replica as
-    three followers at 30 uA with six sink branches (45 uA more while enabled), and swap
-    drivers in pa_comp driven from both rails; the jump was gone at tt, ss_cold and ss_hot
-    (nominal), not run at ff_hot nor with mismatch (cmp_offset). Not taken: the copies and
-    their tables were lost with the machine's build folder before they were checked at every
-    corner; next attempt at det_err.
+    follower gave charge fast but took it back only through its 10 uA bias, so VREP sat
+    above its static level by an amount that changed with the level (12.4 mV at one level,
+    1.9 mV at the next), and the trip followed. Fix: the replica as three followers at
+    30 uA on six sink branches, with 100 fF on VREP (cells/pa_det.sp; 20 uA more in test
+    mode). Samples 1 and 2 at ss_cold: err_db 0.66 and 0.64 dB against 0.86 and 0.85 dB
+    before, fewer strobes (doc/attempts/det_err-2.md).
 68. **VDET creeps for 20 ns after a code step on the macro.** What failed: 4 to 10 mV left
     20 ns after a code step (time constant about 12 to 13 ns), where pa_det alone settles in
     about 15 ns. Part of it is the PA: RFOUT itself still rises at code 0 (8.64 to 8.87 dBm
