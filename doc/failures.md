@@ -416,12 +416,23 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     30 uA on six sink branches, with 100 fF on VREP (cells/pa_det.sp; 20 uA more in test
     mode). Samples 1 and 2 at ss_cold: err_db 0.66 and 0.64 dB against 0.86 and 0.85 dB
     before, fewer strobes (doc/attempts/det_err-2.md).
-68. **VDET creeps for 20 ns after a code step on the macro.** What failed: 4 to 10 mV left
-    20 ns after a code step (time constant about 12 to 13 ns), where pa_det alone settles in
-    about 15 ns. Part of it is the PA: RFOUT itself still rises at code 0 (8.64 to 8.87 dBm
-    from 5 to 40 ns after the step), the stage's own wake. Phase 1 reads each code at its
-    end; the code-0 gap of det_loop (doc/attempts/det_loop-2.md) most likely comes from this
-    creep and the wake (not confirmed). From runs on copies whose folders were lost as for 67.
+68. **VDET creeps for 20 ns and more after a code step on the macro (open).** What failed:
+    det_loop (doc/attempts/det_loop-2.md, -3.md): the full search reads codes 1-5 about 3 mV
+    and code 0 12 mV above the two-phase bench at tt. Cause: VDET settles with a time
+    constant near 10 ns on the macro (tt sample 1, phase 1 with V(xdut.xdet.g), DD, VB and
+    VBN saved: code 4 rises 8.0, 5.3 and 3.7 mV in 4 ns steps from 6 to 18 ns after the step,
+    while the fundamental at RFOUT is within 0.003 dB from 10 ns on; DD dips 15 to 25 mV and
+    recovers with about 5 ns, G by 4 mV, VB and VBN by under 0.5 mV). pa_det alone on a sine
+    stepped from 1.6 to 1.8 V settles with about 6.7 ns (a peak detector's C n kT/q / I
+    grows as the conduction window narrows at large swings and on RFOUT's peaked wave).
+    Tried on copies, pa_det alone, the same step (time constant): CH 0.5 pF 3.7 ns (twice
+    the ripple and the comparator's kick on VDET), the detector's sink at 20 uA with the
+    replica at 25 uA (4.7 ns; 50 uA in all, VDET 48 mV lower at the same swing: the level plan
+    and the transfer would move), the follower at 80 um 5.8 ns, CDD doubled no change. Not taken. After
+    40 ns VDET also drifts down by about 1.7 mV in 60 ns (G's DC through RB and the
+    divider, about 58 ns). Commands: build/lead/expD (a copy of the tt sample-1 deck of
+    `signoff sim dev/det.toml detector --corner tt --samples 2`, phase 1, those nodes
+    written) and build/lead/rbexp (pa_det alone, tt nominal).
 
 
 ## Crossings (doc/crossings.md; dev/cross.toml)
