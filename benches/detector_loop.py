@@ -11,11 +11,12 @@ At one corner, nominal devices, two ngspice runs on the same netlist:
    Timing as the tester's: one clearing strobe at the start, the first search at 40 ns, 15 ns
    after each code step (the first decision 20 ns after it), 10 ns strobes (100 MHz) with the
    read point of benches/detector.py. Each search is centred on the two-phase bench's trip of
-   that code and polarity, 1 mV steps: POL = 0 +-16 mV (5 bits; +-32 mV, 6 bits, at code 0),
-   POL = 1 +-16 mV (5 bits) about this search's POL = 0 trip plus the two-phase polarity
-   difference. A search that ends at a
-   window edge fails the run: the two would then differ by more than the window (16 mV is about
-   0.6 dB).
+   that code and polarity, in 2 mV steps as the two-phase bench's own searches: POL = 0
+   +-32 mV (5 bits), POL = 1 +-32 mV (5 bits) about this search's POL = 0 trip plus the
+   two-phase polarity difference. Each trip is then known within 1 mV, and the average of
+   the two within 1 mV (0.03 to 0.06 dB at 17 to 30 mV/dB). A search that ends at a window
+   edge fails the run: the two would then differ by more than the window (32 mV is about
+   1 to 2 dB).
    .options reltol=3e-4 throughout (decisions under the RF; doc/failures.md 16).
 
 Both trips go through the same transfer; the calibration constant cancels. Prints
@@ -36,12 +37,13 @@ from ngspice_run import run_ngspice
 FIRST_PS = 40_000       # first search after the start: code 0 as the two-phase bench reads it (40 ns;
                         # at 30 ns the detector had not settled from its operating point, doc/failures.md 19)
 SETTLE_PS = 15_000      # wait after each code step
-STEP_F = 2              # 1 mV (2 LSB of 0.5 mV)
-BITS_F0 = 5             # POL = 0: +-16 mV about the two-phase trip
-BITS_F0_C0 = 6          # POL = 0 at code 0: +-32 mV (the full search read code 0 19 mV above the two-phase
-                        # bench at ss_cold, nominal, and 12 mV at tt: doc/attempts/det_loop-3.md)
-BITS_F1 = 5             # POL = 1: +-16 mV about POL = 0's trip plus the two-phase polarity difference
-                        # (+-8 mV: 5 of 8 POL = 1 searches ended at the top, tt nominal, doc/attempts/det_loop-1.md)
+STEP_F = 4              # 2 mV (4 LSB of 0.5 mV), the two-phase bench's step (benches/detector.py, STEP2)
+BITS_F0 = 5             # POL = 0: +-32 mV about the two-phase trip (at ss_cold, nominal, the full search read
+                        # codes 1-3 over 16 mV and code 0 15 mV above the two-phase bench: doc/attempts/det_loop-4.md)
+BITS_F0_C0 = 5          # POL = 0 at code 0: as the others
+BITS_F1 = 5             # POL = 1: +-32 mV about POL = 0's trip plus the two-phase polarity difference (the
+                        # full search's POL = 1 trips lay 0 to +16 mV from that centre at tt and ss_cold, and
+                        # +-16 mV ended at its top at ss_cold code 6: doc/attempts/det_loop-4.md)
 
 
 def tester_full(c0, c1):
@@ -98,7 +100,8 @@ def t_stop_s():
 def deck_full(header, netlist, includes, tmax):
     vth = f"{det.DAC_LSB}*({det.dac_sum()})"
     return det.macro_lines(header, netlist, includes, "detector loop: osapa24 in test mode, the tester's full search") + f"""{det.bridges(vth, "det_full.vvp")}
-.options reltol=3e-4
+* rshunt as in the two-phase deck (benches/detector.py), so that both run alike
+.options reltol=3e-4 rshunt=1e12
 .control
 save v(rfout) v(cmpo)
 tran {tmax} {t_stop_s():.6e} 0 {tmax}

@@ -434,6 +434,16 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     `signoff sim dev/det.toml detector --corner tt --samples 2`, phase 1, those nodes
     written) and build/lead/rbexp (pa_det alone, tt nominal).
 
+69. **Two detector samples stopped at "timestep too small".** What failed: det_err gave no
+    value at tt sample 5 and ff_hot sample 18 in the whole run of 2026-12-23 07:13 UTC
+    ("doAnalyses: TRAN: Timestep too small; time = 2.84e-07, timestep = 1.25e-22"), in a
+    phase-2 decision, with the three-copy replica (doc/attempts/det_err-2.md); rerunning the
+    deck stopped at the same time, and neither itl4 = 100 nor gmin = 1e-11 at the pause
+    helped. Cause, most likely (not confirmed): pa_comp's sampled gates A and B float while
+    CK1 is low, with only a MIM plate, a gate and an off junction on them. Fix: rshunt =
+    1e12 (1 Tohm from every node to ground) in the detector decks of benches/detector.py
+    and benches/detector_loop.py: both samples ran to the end, tt sample 5's phase-1 levels moved by
+    under 0.003 mV, and tt sample 1 gave the same sixteen trips as without it (build/lead/ts).
 
 ## Crossings (doc/crossings.md; dev/cross.toml)
 
