@@ -349,10 +349,9 @@ BSV 0 sv I = 1e-3*(v(xdut.vdet) - v(xdut.vrep))
 CSV sv 0 1p
 RSV sv 0 1g
 * phase 1 at reltol 2e-3 (see the docstring); the pause sets 3e-4 for phase 2's decisions.
-* rshunt: 1 Tohm from every node to ground. Without it 2 of 80 samples stopped at "timestep too
-* small" in a phase-2 decision (doc/failures.md 69), most likely at pa_comp's sampled gates A
-* and B, which float while CK1 is low (not confirmed). 1 pA a volt moves a 216 fF node by under
-* 0.1 uV in a strobe.
+* rshunt: 1 Tohm from every node to ground (1 pA a volt: under 0.1 uV on a 216 fF node in a
+* strobe). Kept against "timestep too small" in phase-2 decisions, which stops about 2 of 80
+* samples with it as without it, on other samples (doc/failures.md 69, open).
 .options reltol=2e-3 rshunt=1e12
 * phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
 * at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1

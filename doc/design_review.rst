@@ -11,7 +11,8 @@ the test or run that covers it and its result. A result names the run that made 
 Runs named below:
 
 - *whole run*: ``signoff run signoff/osapa24.toml`` through ``.ci/run`` on a clean clone
-  (2026-12-22 23:18 to 2026-12-23 00:44 UTC; verdict SIGNOFF OPEN), schematic core, nominal devices unless the row takes samples.
+  of commit adb59a0 (2026-12-23 08:52 to 10:00 UTC; verdict SIGNOFF OPEN), schematic core,
+  nominal devices unless the row takes samples.
 - *sim C*: ``signoff sim signoff/osapa24.toml BENCH --corner C`` (dev configurations
   where named).
 
@@ -26,13 +27,13 @@ Runs named below:
      - Both balun arms DC-blocked (CB, CBLK cap_cmim); the drain trap's coil returns through
        CD1, CD2 (top/osapa24.sp). pdown at ff_hot prints I(VDDPA) and the feed and balun
        coils' DC currents; pout prints the stage's DC current (i_stage_ma). Row ipd.
-     - ipd 0.94 uA at ff_hot (whole run; met); the only DC path is through M1, M2.
+     - ipd 0.95 uA at ff_hot (whole run; met); the only DC path is through M1, M2.
    * - R2: the balun alone passes the class-E harmonics
      - A 2f0 common-mode trap on the drains, before the balun (doc/failures.md 45); pout
        prints hd2_dbc and hd3_dbc; project row hd2 (<= -30 dBc, every corner) and its
        crossing row hd2_ss_cold_hi; stretch row hd3; the detector bench runs on the
        transistor RFOUT at every code and prints harm_db per code.
-     - hd2 -33.1, -30.5, -31.7, -31.3 dBc at tt, ss_cold, ss_hot, ff_hot (whole run, met at the four corners); -29.28 dBc at the crossing
+     - hd2 -33.1, -30.5, -31.7, -31.2 dBc at tt, ss_cold, ss_hot, ff_hot (whole run, met at the four corners); -29.27 dBc at the crossing
        ss_cold, VDD 1.32 V, VDDPA 0.95 V (pending: hd2_ss_cold_hi); hd3 -23.3 to -32.1 dBc (stretch,
        missed).
    * - R3: the Cx bank cannot switch as drawn
@@ -47,33 +48,40 @@ Runs named below:
        common-mode trap on the gates (doc/failures.md 47); project rows duty_low,
        duty_high, gate_low (code walk), gate_low_en (enable edge), hv_stress, lv_stress
        (and lv_stress_ss_cold_hi at the crossing) from vpeak at 0.95 V.
-     - duty_high and gate_low met at every corner (duty 50.0 to 54.2 %; lowest gate on the walk -0.143 V, ff_hot); gate_low_en
-       missed at ff_hot (-0.314 V, pending); hv_stress at most 2.92 V, lv_stress at most 1.448 V (ff_hot); 1.553 V at the crossing ss_cold, VDD 1.32 V (pending: lv_stress_ss_cold_hi) (whole
-       run).
+     - duty_low, duty_high and gate_low met at every corner (duty 50.0 to 54.2 %; lowest gate
+       on the walk -0.141 V, ff_hot); gate_low_en met (lowest gate at the enable edge -0.159 V,
+       ff_hot; the driver's start-up kick, doc/failures.md 54); hv_stress at most 2.87 V,
+       lv_stress at most 1.448 V (ff_hot); 1.553 V at the crossing ss_cold, VDD 1.32 V
+       (pending: lv_stress_ss_cold_hi) (whole run).
    * - R5: the peak drain voltage is under-budgeted
      - vpeak at 0.95 V with zero coil DC resistance over the eight codes and, now, the
        enable edge with RF present (vd_peak_en_v, vdg_max_v); wake prints the drain peak
        over its run.
-     - vds_peak at most 1.99 V at 0.95 V (whole run, met); drain peak plus gate undershoot 2.17 V
-       at ff_hot against the plan's 3.5 V (`signoff sim dev/drv.toml vpeak --corner ff_hot
-       --at vdd_pa=0.95`).
+     - vds_peak at most 2.09 V at 0.95 V, ff_hot, at the enable edge (whole run, met); drain
+       peak plus the gate's lowest level at most 2.25 V at ff_hot (2.09 V and -0.159 V, each
+       at its own time, so a bound) against the plan's 3.5 V; the largest drain-gate voltage
+       2.13 V (vdg_max_v, whole run).
    * - R6: power-down leaks through the driver
      - EN-gated hv footers, gates held at VSS; pdown at ff_hot, code 0, RF idle and 0 dBm
        present (the larger counts), row ipd.
-     - ipd 0.94 uA at ff_hot (whole run; met).
+     - ipd 0.95 uA at ff_hot (whole run; met).
    * - R7: the detector's level plan does not fit VDD = 1.08 V
      - Follower gate at 3/8 VDD with a replica; charge-sampled StrongARM with a 0.15 V to
        VDD - 0.3 V input range (cells/pa_comp.sp); the detector bench prints mV per dB,
        the trip and the error per code at every corner (row det_err); the offset
        cancellation is held by cmp_offset and by swap_resid with the planted fault
        defeat_swap.
-     - mV per dB at code 0: 15.6 to 33.0 over the corners and samples (>= 15); det_err 1.10, 1.58, 1.68, 1.04 dB at tt, ss_cold, ss_hot, ff_hot (mean + 3 sigma of 20; missed at ss_cold and ss_hot) (pending); cmp_offset 0.053, 0.325, 0.314, 0.124 mV
+     - mV per dB at code 0: 17.1 to 39.1 over the corners and samples (>= 15); det_err 0.45,
+       0.72, 0.55, 0.77 dB at tt, ss_cold, ss_hot, ff_hot (mean + 3 sigma of the samples that
+       ran; 19 at ss_cold and ff_hot, where one sample each stopped at "timestep too small",
+       so the row has no value: pending, doc/failures.md 69); cmp_offset 0.053, 0.325, 0.314, 0.124 mV
        (met at every corner); swap_resid 0 to 0.063 mV with 16.7 to 16.9 mV injected (met), and the fault defeat_swap is caught in the whole run: swap_resid 16.7 to 16.9 mV at the four corners with the patch.
    * - R8: CI cannot hold the detector row as planned
      - Two-phase detector bench (F1); CPU seconds of every bench and the whole run in the
        README.
-     - The detector row now runs in the sign-off; a sample costs 291 to 351 s of CPU
-       against the plan's 180 s, and the whole run took 1 h 25 min 30 s (569 CPU-minutes) (pending: ci_budget).
+     - The detector row runs in the sign-off; a sample costs 180 to 198 s of CPU on average
+       at the four corners against the plan's 180 s, and the whole run took 1 h 7 min 45 s
+       (396 CPU-minutes) (pending: bench_cpu, ci_budget).
    * - R9: the self-test passes a stuck comparator
      - Needs the sequencer (not built).
      - Pending (signoff/pending: R9).
@@ -82,15 +90,18 @@ Runs named below:
        power under the running PA, then the trips with the RF off and VDET held; row
        det_err at every corner with 20 samples; project row det_loop (nominal, tt and
        ss_cold) against the tester's full search.
-     - det_err runs in the sign-off: 1.10, 1.58, 1.68, 1.04 dB at tt, ss_cold, ss_hot, ff_hot (mean + 3 sigma of 20; missed at ss_cold and ss_hot) (pending); det_loop 0.42 dB at tt and 0.74 dB at ss_cold, both at code 0 (missed, pending; doc/attempts/det_loop-2.md).
+     - det_err runs in the sign-off at every corner with 20 samples: 0.45, 0.72, 0.55, 0.77 dB
+       at tt, ss_cold, ss_hot, ff_hot over the samples that ran (2 of 80 stopped at "timestep
+       too small": no value, pending); det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both
+       at code 0 (missed, pending; doc/attempts/det_loop-4.md).
    * - F2: the output stage does not switch as class E
      - pout prints vd_on_v and drain_eff_pct; project rows vd_on and drain_eff (tt).
-     - Not fixed: vd_on 1.14 V and drain efficiency 41.2 % at tt (pending, attempts
+     - Not fixed: vd_on 1.13 V and drain efficiency 41.2 % at tt (pending, attempts
        vd_on-1, drain_eff-1); pout and PAE at every corner in the README.
    * - F3: the harmonics are 8 to 11 dB over target
      - As R2: the drain trap, rows hd2 and hd2_ss_cold_hi, the detector's harm_db per code.
-     - hd2 met at the four corners; the detector's harmonic share still spans about 0.6
-       to 1.1 dB over the codes (doc/attempts/det_err-1.md).
+     - hd2 met at the four corners; the detector's harmonic share still spans 0.15 to 1.2 dB
+       over the codes (harm_db, whole run; ff_hot least, ss_cold most), within det_err.
    * - F4: the comparator's residual offset follows its common mode
      - Charge sampling at one common mode (cells/pa_comp.sp); cmp_offset at every corner,
        20 samples, +-128 mV window, 1/16 mV steps.
@@ -108,21 +119,23 @@ Runs named below:
      - Phase 2 runs with no RF (EN stays 1 so that pa_bias keeps the replica's current,
        doc/failures.md 61) and VDET held; det_loop checks the split; CPU a sample in the
        README.
-     - 291 to 351 s a sample against 180 s (pending: det_err, ci_budget); det_loop
-       0.42 dB at tt and 0.74 dB at ss_cold, both at code 0 (missed, pending; doc/attempts/det_loop-2.md).
+     - 180 to 198 s a sample on average against 180 s (pending: bench_cpu, ci_budget);
+       det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both at code 0 (missed, pending;
+       doc/attempts/det_loop-4.md): VDET still settles in phase 1 (doc/failures.md 68).
    * - G2: the CI total is over budget
      - The swap fault aimed at the nominal row swap_resid (4 short runs, not 80 samples);
        the README's CPU table and the whole run's time.
-     - The whole run took 1 h 25 min 30 s (569 CPU-minutes) on 8 cores against the plan's 60 minutes (pending:
-       ci_budget).
+     - The whole run took 1 h 7 min 45 s (396 CPU-minutes) on 8 cores against the plan's 60
+       minutes (pending: ci_budget): the locked rows' benches run first (36 minutes), then
+       det_loop's two runs (30 minutes).
    * - G3: in test mode a tester cannot hold a code
      - The direct sub-mode: the detector bench and det_loop set the code from CODE with
        TM = 1 and strobe through CLK; the sequencer's bench comes with the sequencer.
      - Used by both detector benches; the sequencer's part pending (seq_bench).
    * - G4: ZVS at 50 % duty can put the drain past the stress row at ff_hot
      - vpeak with the enable edge at 0.95 V and zero coil DC resistance; hv_stress.
-     - Drain peak plus gate undershoot 2.17 V at ff_hot (the stage does not reach ZVS, so
-       the drain peaks at about 2.1 VDDPA); hv_stress at most 2.92 V.
+     - Drain peak plus the gate's lowest level at most 2.25 V at ff_hot (the stage does not
+       reach ZVS, so the drain peaks at about 2.2 VDDPA); hv_stress at most 2.87 V (whole run).
    * - G5: the extracted core would take CI past its limit
      - The merged extracted netlist comes with the drawn core.
      - Pending (signoff/pending: G5, pa_core).

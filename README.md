@@ -49,51 +49,56 @@ comparator (the direct sub-mode, which the sequencer keeps).
 
 Schematic (the core is not drawn yet), nominal devices unless a row takes mismatch. Every
 figure below comes from one whole sign-off run, `signoff run signoff/osapa24.toml`, through
-`.ci/run` (`make test`) on a clean clone of this revision, 2026-12-22 23:18 to 2026-12-23 00:44 UTC,
-at the corner named; vd_on and drain efficiency are printed by the pout bench at every
-corner and judged at tt. The verdict of that run was SIGNOFF OPEN: what is not met stands in
-`signoff/pending`, and doc/design_review.rst says which review finding each row covers.
+`.ci/run` (`make test`) on a clean clone of commit adb59a0 (its sources are this
+revision's), 2026-12-23 08:52 to 10:00 UTC, at the corner named; vd_on and drain efficiency are printed by the
+pout bench at every corner and judged at tt. The verdict of that run was SIGNOFF OPEN: what is
+not met stands in `signoff/pending`, and doc/design_review.rst says which review finding
+each row covers.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| pout (dBm, code 7) | >= 13 | 15.36 | 14.86 | 13.21 | 15.71 | met (plan: 13.8 for the drawn core; ss_hot short, pending stage_targets) |
-| pae (%) | >= 22 | 27.5 | 29.7 | 24.6 | 25.5 | met (plan: 25; ss_hot short) |
+| pout (dBm) | >= 13 | 15.36 | 14.85 | 13.20 | 15.70 | met (plan: 13.8; ss_hot short, pending stage_targets) |
+| pae (%) | >= 22 | 27.5 | 29.6 | 24.6 | 25.4 | met (plan: 25; ss_hot short) |
 | pdc (mW, tt) | <= 150 | 121.7 | - | - | - | met (plan: 100; pending stage_targets) |
-| wake (ns) | <= 200 | 70.8 | 114.6 | 139.6 | 56.3 | met |
-| ipd (uA, ff_hot) | <= 2 | - | - | - | 0.94 | met |
-| vds_peak (V, at 0.95 V) | <= 3.7 | 1.96 | 1.88 | 1.68 | 1.99 | met |
-| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 1.10 | 1.58 | 1.68 | 1.04 | missed at ss_cold, ss_hot (pending) |
+| wake (ns) | <= 200 | 35.0 | 63.3 | 107.9 | 24.2 | met |
+| ipd (uA, ff_hot) | <= 2 | - | - | - | 0.95 | met |
+| vds_peak (V, at 0.95 V) | <= 3.7 | 2.00 | 1.88 | 1.67 | 2.09 | met |
+| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.45 | 0.72 (19 of 20) | 0.55 | 0.77 (19 of 20) | no value: one sample each at ss_cold and ff_hot stopped at "timestep too small" (pending; doc/failures.md 69); the others within the limit |
 | hd3 (dBc, stretch) | <= -35 | -24.1 | -25.2 | -32.1 | -23.3 | missed (stretch) |
 | pae_typical (%, stretch) | >= 35 | 27.5 | - | - | - | missed (stretch) |
 | model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
-| project: hd2 (dBc) | <= -30 | -33.1 | -30.5 | -31.7 | -31.3 | met |
-| project: vd_on (V, tt) | <= 0.3 | 1.14 | (1.07) | (0.94) | (1.22) | missed (pending) |
+| project: hd2 (dBc) | <= -30 | -33.1 | -30.5 | -31.7 | -31.2 | met |
+| project: vd_on (V, tt) | <= 0.3 | 1.13 | (1.07) | (0.95) | (1.21) | missed (pending) |
 | project: drain_eff (%, tt) | >= 55 | 41.2 | (41.9) | (35.6) | (40.0) | missed (pending) |
-| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.6 | 26.4 | 21.5 | 46.9 | over (pending stage_targets) |
-| project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.66 | 2.38 | 2.21 | 2.92 | met |
+| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.6 | 26.4 | 21.5 | 47.0 | over (pending stage_targets) |
+| project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.64 | 2.38 | 2.21 | 2.87 | met |
 | project: lv_stress (V, at 0.95 V) | <= 1.45 | 1.37 | 1.30 | 1.24 | 1.448 | met |
-| project: duty_low, duty_high (%, at 0.95 V) | 45 to 55 | 50.9-52.1 | 52.1-54.2 | 50.0-52.1 | 52.1-54.2 | met |
-| project: gate_low (V, code walk) | >= -0.2 | -0.04 | +0.10 | +0.19 | -0.14 | met |
-| project: gate_low_en (V, enable edge) | >= -0.2 | -0.15 | +0.06 | +0.16 | -0.31 | missed at ff_hot (pending) |
+| project: duty_low, duty_high (%, at 0.95 V) | 45 to 55 | 50.0-54.2 | 52.1-54.2 | 50.0-52.1 | 52.1-54.2 | met |
+| project: gate_low (V, code walk) | >= -0.2 | -0.03 | +0.10 | +0.20 | -0.14 | met |
+| project: gate_low_en (V, enable edge) | >= -0.2 | -0.05 | +0.08 | +0.17 | -0.16 | met |
 | project: bank_off (V) | >= -0.2 | 0.17 | 0.15 | 0.24 | 0.19 | met |
-| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.59 | 6.30 | 7.89 | 6.52 | met |
+| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.59 | 6.29 | 7.84 | 6.52 | met |
 | project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.053 | 0.325 | 0.314 | 0.124 | met |
 | project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0 | 0.063 | 0.063 | 0 | met |
-| project: det_loop (dB, nominal) | <= 0.1 | 0.42 (code 0) | 0.74 (code 0) | - | - | missed (pending) |
-| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project: det_loop (dB, nominal) | <= 0.1 | 0.36 (code 0) | 0.55 (code 0) | - | - | missed (pending) |
+| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
-| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 
-Figures in brackets are printed at that corner but judged only at tt. The planted faults:
-no_bank_bias fails bank_off and defeat_swap fails swap_resid in that run (its faults check: 2 of 2 caught).
+Figures in brackets are printed at that corner but judged only at tt. The sign-off gave
+det_err no figure in that run (two samples gave none); its figures here are the mean plus 3
+times the sample standard deviation of each corner's err_db, computed from the samples'
+command.log files of that run. The planted faults:
+no_bank_bias fails bank_off (-0.35 to -0.57 V) and defeat_swap fails swap_resid (16.7 to 16.9 mV) at the four corners in that run (its faults check: 2 of 2 caught).
 
-det_err per code (mean over the 20 samples of P_det - P_true, dB, codes 0 to 7): tt -0.57
--0.57 -0.56 -0.54 -0.47 -0.24 -0.07 0.00; ss_cold -0.95 -0.82 -0.55 -0.34 +0.28 +0.38
-+0.54 +0.65; ss_hot -0.78 -0.86 -0.89 -0.89 -0.51 -0.42 -0.07 +0.01; ff_hot -0.66 -0.71
--0.75 -0.77 -0.78 -0.75 -0.77 -0.80. The harmonics' share (harm_db, the peak of RFOUT over
-its fundamental) spans -0.16 to +0.50 dB at tt and -0.35 to +0.80 dB at ss_cold; mV per dB
-at code 0 is 15.6 to 33.0 over the corners and samples. The committed calibration is
-c_cal_db = -0.0646 (`make cal`, tt, nominal). Crossings of supplies, process and passives:
+det_err per code (mean over the 20 samples of P_det - P_true, dB, codes 0 to 7):
+tt -0.22 -0.24 -0.25 -0.24 -0.20 -0.14 -0.05 -0.00; ss_cold -0.28 -0.22 -0.14 -0.06
++0.21 +0.36 +0.51 +0.63; ss_hot -0.06 -0.14 -0.22 -0.29 -0.27 -0.20 -0.07 +0.02; ff_hot -0.41
+-0.41 -0.47 -0.51 -0.55 -0.54 -0.58 -0.61 (19 samples at ss_cold and ff_hot).
+The harmonics' share (harm_db, the peak of RFOUT over its fundamental) spans -0.17 to +0.52 dB at tt, -0.36 to +0.82 dB at ss_cold, -0.23 to +0.63 dB at ss_hot
+and +0.01 to +0.16 dB at ff_hot;
+mV per dB at code 0 is 17.1 to 39.1 over the corners and samples. The committed calibration is
+c_cal_db = -0.1381 (`make cal`, tt, nominal). Crossings of supplies, process and passives:
 doc/crossings.md.
 
 ## Set up and run
@@ -127,10 +132,10 @@ machine, and runs `make test`.
 ## CPU time of one run of each bench
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
-thread a run). The detector, cmp_offset, cmp_swap and detector_loop figures are the
+thread a run). The detector, detector_loop, cmp_offset and cmp_swap figures are the
 benches' own `cpu_s` in the whole run above; pout, wake, pdown and vpeak are the user CPU
 seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_hot, vpeak at
-0.95 V), run while other simulations shared the machine.
+0.95 V), run earlier while other simulations shared the machine.
 
 | bench | corner | CPU s | plan (architecture.md, CI budget) |
 |---|---|---|---|
@@ -138,20 +143,21 @@ seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_ho
 | wake | tt | 126 | <= 60 (over: doc/attempts/wake_cpu-1.md) |
 | pdown | ff_hot | 59 | - |
 | vpeak | tt, 0.95 V, with the enable edge | 182 | <= 240 |
-| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 323 / 327 / 291 / 351 | <= 180 (over: doc/attempts/det_cpu-4.md) |
-| detector_loop | tt / ss_cold, nominal | 1696 / 1719 (two-phase 357, full search 1339 at tt) | <= 900 (over) |
-| cmp_offset | one sample, mean of 20 at each corner | 35 to 38 | - |
-| cmp_swap | tt | 22 | - |
+| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 184 / 195 / 180 / 198 (19 samples at ss_cold and ff_hot) | <= 180 (over at tt, ss_cold and ff_hot: doc/attempts/det_cpu-6.md to -8.md) |
+| detector_loop | tt / ss_cold, nominal | 1830 / 1834 (two-phase 215 and 241, full search 1614 and 1594) | <= 900 (over) |
+| cmp_offset | one sample, mean of 20 at each corner | 33 to 40 (means at the four corners) | - |
+| cmp_swap | tt | 21.2 | - |
 
 The whole run of `.ci/run` on a clean clone (installs, unit tests, `signoff run` with its
-planted faults, the pending list) took 1 h 25 min 30 s of wall time on 8 cores and 569 minutes (34,112 s) of user
-CPU, against the plan's 60 minutes (pending: ci_budget). The 80 detector samples are
-about 430 of those CPU-minutes, and the two detector_loop runs, listed after the detector
-in that run, started only after its samples and ran alone for their last 25 minutes. Since
-that run detector_loop is listed first in signoff/osapa24.toml (that run started its
-benches in the order listed), so that its two long runs
-overlap the samples; the run time with that order has not been measured.
-
+planted faults, the pending list) took 1 h 7 min 45 s of wall time on 8 cores and 396 minutes
+(23,749 s) of user CPU, against the plan's 60 minutes (pending: ci_budget). In that run the
+sign-off started the benches of the locked rows first (pout, wake, pdown, the 80 detector
+samples, vpeak: 08:53 to 09:27), then the project's rows in the order of their [[spec]]
+entries, det_loop first (its two runs from 09:28 to about 09:58, 30 minutes each on a
+loaded machine), and the planted faults last (54 s). The run's length is the locked rows'
+36 minutes plus det_loop's 30: a det_loop run must cost under about 20 minutes, or the
+detector samples less, for the whole run to fit the plan. The run before it (2026-12-23
+07:13 to 08:17 UTC, the same cells, det_loop listed after the crossing rows) took 1 h 4 min.
 ## Files
 
 | path | what |

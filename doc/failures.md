@@ -434,16 +434,22 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     `signoff sim dev/det.toml detector --corner tt --samples 2`, phase 1, those nodes
     written) and build/lead/rbexp (pa_det alone, tt nominal).
 
-69. **Two detector samples stopped at "timestep too small".** What failed: det_err gave no
-    value at tt sample 5 and ff_hot sample 18 in the whole run of 2026-12-23 07:13 UTC
-    ("doAnalyses: TRAN: Timestep too small; time = 2.84e-07, timestep = 1.25e-22"), in a
-    phase-2 decision, with the three-copy replica (doc/attempts/det_err-2.md); rerunning the
-    deck stopped at the same time, and neither itl4 = 100 nor gmin = 1e-11 at the pause
-    helped. Cause, most likely (not confirmed): pa_comp's sampled gates A and B float while
-    CK1 is low, with only a MIM plate, a gate and an off junction on them. Fix: rshunt =
-    1e12 (1 Tohm from every node to ground) in the detector decks of benches/detector.py
-    and benches/detector_loop.py: both samples ran to the end, tt sample 5's phase-1 levels moved by
-    under 0.003 mV, and tt sample 1 gave the same sixteen trips as without it (build/lead/ts).
+69. **Detector samples stop at "timestep too small" in a phase-2 decision (open).** What
+    failed: det_err gave no value for 2 of 80 samples in each of two whole runs: tt sample 5
+    and ff_hot sample 18 (run of 2026-12-23 07:13 UTC), then ss_cold sample 20 and ff_hot
+    sample 8 (run of 08:52 UTC, with rshunt = 1e12). Each stopped ("Timestep too small ...
+    timestep = 1.25e-22: cause unrecorded") 1.8 to 3.2 ns after CLK rose on a POL = 1 strobe,
+    an ordinary decision of 9 mV or more, while pa_comp's latch regenerated (ff_hot sample 8
+    with every pa_comp node written: OP and ON 0.53 and 0.69 V and parting, SH at 1.34 V,
+    above VDD; build/lead/dbg8); the three-copy replica came in with these runs
+    (doc/attempts/det_err-2.md), and none stopped in the whole runs before it. A rerun of a
+    deck stops at the same time. Tried at the pause, on ss_cold sample 20: itl4 = 100,
+    gmin = 1e-11, abstol 1e-11 with chgtol 1e-15, maxord = 1: each stopped at the same time.
+    rshunt = 1e12 (1 Tohm from every node to ground, from the start) ran tt sample 5 and
+    ff_hot sample 18 through, with the same sixteen trips on tt sample 1 and phase-1 levels
+    within 0.003 mV, so the decks kept it; the second run then stopped on two other samples.
+    rshunt = 1e9 ran all four stopped samples through (build/lead/g9, ss20/R2); not taken
+    without a whole run, since 1e12 only moved the stops. Cause not found.
 
 ## Crossings (doc/crossings.md; dev/cross.toml)
 

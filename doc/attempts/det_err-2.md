@@ -14,7 +14,12 @@ before this change as the control where it ran):
 - ss_hot: 0.166 and 0.337 dB; tt: 0.267 and 0.287 dB; ff_hot: 0.577 and 0.635 dB;
 - strobes 43 to 52 a sample (control 51 and 59 at ss_cold); CPU 195 to 240 s a sample with
   six to eight simulations sharing the machine (control 198 and 212 s at ss_cold).
-The row's figure (mean + 3 sigma of 20 samples) comes from the whole run (README, results).
+The whole run of 2026-12-23 08:52 to 10:00 UTC (`.ci/run` on a clean clone of adb59a0),
+mean + 3 sigma of each corner's samples: tt 0.45 dB, ss_cold 0.72 dB (19 samples), ss_hot
+0.55 dB, ff_hot 0.77 dB (19 samples), against 1.5 dB; the row itself had no value there, as
+one sample each at ss_cold and ff_hot stopped at "timestep too small" (doc/failures.md 69).
+Per code, mean of the samples (dB, codes 0 to 7): ss_cold -0.28 .. +0.63, ff_hot -0.41 ..
+-0.61 (README, results).
 
 Commands: `signoff sim dev/det.toml detector --corner C --samples 2 -j 2 --out build/lead/new_C`
 (C = tt, ss_cold, ss_hot, ff_hot) and the control on a worktree of the previous commit,

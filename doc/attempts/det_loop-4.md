@@ -18,8 +18,10 @@ Figures (nominal; largest |P_det two-phase - P_det full search| over the codes):
    search ended at its top (+16 mV from its centre). CPU 1415 and 1427 s.
    `signoff sim dev/det.toml detector_loop --corner C --out build/lead/loop_C` (C = tt,
    ss_cold).
-3. Kept: 2 mV steps, both polarities +-32 mV (5 bits each, 81 strobes as before); its
-   figures are the whole run's (README, results).
+3. Kept: 2 mV steps, both polarities +-32 mV (5 bits each, 81 strobes as before). Whole run
+   of 2026-12-23 08:52 UTC (`.ci/run` on a clean clone of adb59a0): tt 0.36 dB at code 0,
+   codes 1-7 0.02 to 0.11 dB; ss_cold 0.55 dB at code 0, codes 1-3 0.38 to 0.45 dB, codes
+   4-7 0.04 to 0.11 dB; no search at a window edge; CPU 1830 and 1834 s.
 
 Cause: VDET's settling on the macro (doc/failures.md 68): the full search reads each code
 over 50 ns and more while VDET still rises, most at ss_cold and at the low codes; the
