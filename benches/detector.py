@@ -349,10 +349,11 @@ BSV 0 sv I = 1e-3*(v(xdut.vdet) - v(xdut.vrep))
 CSV sv 0 1p
 RSV sv 0 1g
 * phase 1 at reltol 2e-3 (see the docstring); the pause sets 3e-4 for phase 2's decisions.
-* rshunt: 1 Tohm from every node to ground (1 pA a volt: under 0.1 uV on a 216 fF node in a
-* strobe). Kept against "timestep too small" in phase-2 decisions, which stops about 2 of 80
-* samples with it as without it, on other samples (doc/failures.md 69, open).
-.options reltol=2e-3 rshunt=1e12
+* rshunt: 1 Gohm from every node to ground, against "timestep too small" in phase-2 decisions
+* (doc/failures.md 69: 2 of 80 samples stopped without it and with 1 Tohm). 1 nA a volt: it
+* moves the tap's DC by about 0.05 mV (against RB and the divider) and a sampled gate of
+* pa_comp by under 0.01 mV in a strobe.
+.options reltol=2e-3 rshunt=1e9
 * phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
 * at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1
 VPH ph 0 0

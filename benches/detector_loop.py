@@ -101,7 +101,7 @@ def deck_full(header, netlist, includes, tmax):
     vth = f"{det.DAC_LSB}*({det.dac_sum()})"
     return det.macro_lines(header, netlist, includes, "detector loop: osapa24 in test mode, the tester's full search") + f"""{det.bridges(vth, "det_full.vvp")}
 * rshunt as in the two-phase deck (benches/detector.py), so that both run alike
-.options reltol=3e-4 rshunt=1e12
+.options reltol=3e-4 rshunt=1e9
 .control
 save v(rfout) v(cmpo)
 tran {tmax} {t_stop_s():.6e} 0 {tmax}

@@ -98,7 +98,7 @@ tt -0.22 -0.24 -0.25 -0.24 -0.20 -0.14 -0.05 -0.00; ss_cold -0.28 -0.22 -0.14 -0
 The harmonics' share (harm_db, the peak of RFOUT over its fundamental) spans -0.17 to +0.52 dB at tt, -0.36 to +0.82 dB at ss_cold, -0.23 to +0.63 dB at ss_hot
 and +0.01 to +0.16 dB at ff_hot;
 mV per dB at code 0 is 17.1 to 39.1 over the corners and samples. The committed calibration is
-c_cal_db = -0.1381 (`make cal`, tt, nominal). Crossings of supplies, process and passives:
+c_cal_db = -0.1328 (`make cal`, tt, nominal). Crossings of supplies, process and passives:
 doc/crossings.md.
 
 ## Set up and run
