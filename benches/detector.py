@@ -350,9 +350,9 @@ CSV sv 0 1p
 RSV sv 0 1g
 * phase 1 at reltol 2e-3 (see the docstring); the pause sets 3e-4 for phase 2's decisions.
 * rshunt: 1 Gohm from every node to ground, against "timestep too small" in phase-2 decisions
-* (doc/failures.md 69: 2 of 80 samples stopped without it and with 1 Tohm). 1 nA a volt: it
-* moves the tap's DC by about 0.05 mV (against RB and the divider) and a sampled gate of
-* pa_comp by under 0.01 mV in a strobe.
+* (doc/failures.md 69: 2 of 80 samples stopped without it and with 1 Tohm; all 80 ran with it
+* in the whole run of 491aefc). 1 nA a volt: by hand it moves the tap's DC by about 0.05 mV
+* (against RB and the divider) and a sampled gate of pa_comp by under 0.01 mV in a strobe.
 .options reltol=2e-3 rshunt=1e9
 * phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
 * at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1

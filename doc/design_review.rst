@@ -71,10 +71,9 @@ Runs named below:
        the trip and the error per code at every corner (row det_err); the offset
        cancellation is held by cmp_offset and by swap_resid with the planted fault
        defeat_swap.
-     - mV per dB at code 0: 17.1 to 39.1 over the corners and samples (>= 15); det_err 0.45,
-       0.72, 0.55, 0.77 dB at tt, ss_cold, ss_hot, ff_hot (mean + 3 sigma of the samples that
-       ran; 19 at ss_cold and ff_hot, where one sample each stopped at "timestep too small",
-       so the row has no value: pending, doc/failures.md 69); cmp_offset 0.053, 0.325, 0.314, 0.124 mV
+     - mV per dB at code 0: 17.1 to 39.1 over the corners and samples (>= 15); det_err 0.46,
+       0.71, 0.58, 0.77 dB at tt, ss_cold, ss_hot, ff_hot (mean + 3 sigma of 20; met; whole
+       run of 491aefc, rshunt 1 Gohm, doc/failures.md 69); cmp_offset 0.053, 0.325, 0.314, 0.124 mV
        (met at every corner); swap_resid 0 to 0.063 mV with 16.7 to 16.9 mV injected (met), and the fault defeat_swap is caught in the whole run: swap_resid 16.7 to 16.9 mV at the four corners with the patch.
    * - R8: CI cannot hold the detector row as planned
      - Two-phase detector bench (F1); CPU seconds of every bench and the whole run in the
@@ -90,9 +89,8 @@ Runs named below:
        power under the running PA, then the trips with the RF off and VDET held; row
        det_err at every corner with 20 samples; project row det_loop (nominal, tt and
        ss_cold) against the tester's full search.
-     - det_err runs in the sign-off at every corner with 20 samples: 0.45, 0.72, 0.55, 0.77 dB
-       at tt, ss_cold, ss_hot, ff_hot over the samples that ran (2 of 80 stopped at "timestep
-       too small": no value, pending); det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both
+     - det_err runs in the sign-off at every corner with 20 samples: 0.46, 0.71, 0.58, 0.77 dB
+       at tt, ss_cold, ss_hot, ff_hot (met; whole run of 491aefc, all 80 samples); det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both
        at code 0 (missed, pending; doc/attempts/det_loop-4.md).
    * - F2: the output stage does not switch as class E
      - pout prints vd_on_v and drain_eff_pct; project rows vd_on and drain_eff (tt).

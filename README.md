@@ -84,10 +84,10 @@ each row covers.
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 
-Figures in brackets are printed at that corner but judged only at tt. The sign-off gave
-det_err no figure in that run (two samples gave none); its figures here are the mean plus 3
-times the sample standard deviation of each corner's err_db, computed from the samples'
-command.log files of that run. The planted faults:
+Figures in brackets are printed at that corner but judged only at tt. det_err's figures are from the
+run of 491aefc (all 80 samples): the mean plus 3 times the sample standard deviation of each
+corner's err_db, computed from the samples' command.log files; the per-code means below
+are from the run of adb59a0. The planted faults:
 no_bank_bias fails bank_off (-0.35 to -0.57 V) and defeat_swap fails swap_resid (16.7 to 16.9 mV) at the four corners in that run (its faults check: 2 of 2 caught).
 
 det_err per code (mean over the 20 samples of P_det - P_true, dB, codes 0 to 7):

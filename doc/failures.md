@@ -448,8 +448,9 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     rshunt = 1e12 (1 Tohm from every node to ground, from the start) ran tt sample 5 and
     ff_hot sample 18 through, with the same sixteen trips on tt sample 1 and phase-1 levels
     within 0.003 mV, so the decks kept it; the second run then stopped on two other samples.
-    rshunt = 1e9 ran all four stopped samples through (build/lead/g9, ss20/R2); not taken
-    without a whole run, since 1e12 only moved the stops. Cause not found.
+    rshunt = 1e9 ran all four stopped samples through on reruns of their decks
+    (build/lead/g9, ss20/R2), and all 80 samples in the whole run of 491aefc (2026-12-23
+    10:05 UTC): taken. Cause not found, so a stop may still come on another sample.
 
 ## Crossings (doc/crossings.md; dev/cross.toml)
 

@@ -18,7 +18,9 @@ The whole run of 2026-12-23 08:52 to 10:00 UTC (`.ci/run` on a clean clone of ad
 mean + 3 sigma of each corner's samples: tt 0.45 dB, ss_cold 0.72 dB (19 samples), ss_hot
 0.55 dB, ff_hot 0.77 dB (19 samples), against 1.5 dB; the row itself had no value there, as
 one sample each at ss_cold and ff_hot stopped at "timestep too small" (doc/failures.md 69).
-Per code, mean of the samples (dB, codes 0 to 7): ss_cold -0.28 .. +0.63, ff_hot -0.41 ..
+The whole run of 491aefc (10:05 to 11:07 UTC, rshunt 1 Gohm in the deck): all 80 samples
+ran; tt 0.46, ss_cold 0.71, ss_hot 0.58, ff_hot 0.77 dB: met at every corner.
+Per code in the run of adb59a0, mean of the samples (dB, codes 0 to 7): ss_cold -0.28 .. +0.63, ff_hot -0.41 ..
 -0.61 (README, results).
 
 Commands: `signoff sim dev/det.toml detector --corner C --samples 2 -j 2 --out build/lead/new_C`
