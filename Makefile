@@ -37,7 +37,7 @@ mc:
 
 # the two-phase detector bench against the tester's full search (row det_err's check, det_loop)
 loop:
-	@set -e; for c in tt ss_cold; do $(SIGNOFF) sim $(CONFIG) detector_loop --corner $$c --samples 0; done
+	@set -e; for c in tt ss_cold; do $(SIGNOFF) sim $(CONFIG) detector_loop --corner $$c --samples 0 --at loop_part=0,1,2; done
 
 # each block's shortest bench at the crossings (doc/crossings.md); vpeak where VDDPA is 0.95 V
 crossings:

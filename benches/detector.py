@@ -422,12 +422,15 @@ def read_pairs(path, keep=False):
     return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
 
 
-def parse_trips(log, who):
+def parse_trips(log, who, codes=range(8)):
+    """The SAR tester's searches of CODES, both polarities: {(k, pol): (lo, r, step, top)}."""
     trips = {}
     for k, pol, lo, r, step, top in re.findall(r"(?m)^TRIP (\d) (\d) (-?\d+) (\d+) (\d+) (\d+)\s*$", log):
         trips[int(k), int(pol)] = (int(lo), int(r), int(step), int(top))
-    if len(trips) != 16:
-        sys.exit(f"{who}: the tester reported {len(trips)} of 16 searches")
+    want = {(k, pol) for k in codes for pol in (0, 1)}
+    if set(trips) != want:
+        sys.exit(f"{who}: the tester reported searches {sorted(trips)}, not both polarities of codes "
+                 f"{list(codes)}")
     return trips
 
 
