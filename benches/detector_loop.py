@@ -28,7 +28,7 @@ steps 6 and 7: the first code of parts 1 and 2 is a lead-in, so that the next co
 to from a code held and searched for 100 ns, as in the whole search. A lead-in starts from the
 operating point as code 0 does, so it is printed (lead_diff_db) and not judged. Two parts of
 codes 0-3 and of a lead-in at code 3 then codes 4-7 gave the whole search's trips exactly at
-tt and ss_cold (the lead-in code 3 itself 0.32 dB off at tt: doc/failures.md 68).
+tt and ss_cold (the lead-in code 3 itself 0.32 dB off at tt: doc/attempts/ci_budget-1.md).
 Without a part, one run searches codes 0 to 7 (--part all). Each part runs the whole
 two-phase bench (the same in every part: nominal devices).
 
@@ -59,7 +59,7 @@ BITS_F1 = 5             # POL = 1: +-32 mV about POL = 0's trip plus the two-pha
                         # full search's POL = 1 trips lay 0 to +16 mV from that centre at tt and ss_cold, and
                         # +-16 mV ended at its top at ss_cold code 6: doc/attempts/det_loop-4.md)
 # The parts: (the first code searched, the first code judged, the last code). The lead-in codes
-# (2 and 5) are searched and printed, not judged. Parts of 370, 485 and 370 ns of transient.
+# (2 and 5) are searched and printed, not judged. Parts of 372, 487 and 372 ns of transient.
 PARTS = {"0": (0, 0, 2), "1": (2, 3, 5), "2": (5, 6, 7), "all": (0, 0, 7)}
 
 
@@ -123,8 +123,7 @@ def part_codes():
                         help="largest time step of the full search (the tester's bench as it was run before)")
     parser.add_argument("--part", default=None,
                         help="0 (codes 0-2), 1 (3-5 after a lead-in at code 2), 2 (6-7 after a lead-in at "
-                        "code 5) or all; default "
-                        "$SIGNOFF_LOOP_PART, else all")
+                        "code 5) or all; default $SIGNOFF_LOOP_PART, else all")
     args = parser.parse_args()
     part = args.part if args.part is not None else os.environ.get("SIGNOFF_LOOP_PART", "all")
     key = part.strip()
@@ -209,6 +208,7 @@ def main():
     if saturated:
         sys.exit(f"detector_loop: {saturated} full searches ended at a window edge: the two differ by "
                  "more than the window")
+
 
 if __name__ == "__main__":
     main()

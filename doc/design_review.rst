@@ -78,9 +78,9 @@ Runs named below:
    * - R8: CI cannot hold the detector row as planned
      - Two-phase detector bench (F1); CPU seconds of every bench and the whole run in the
        README.
-     - The detector row runs in the sign-off; a sample costs 180 to 198 s of CPU on average
-       at the four corners against the plan's 180 s, and the whole run took 1 h 7 min 45 s
-       (396 CPU-minutes) (pending: bench_cpu, ci_budget).
+     - The detector row runs in the sign-off; a sample costs 167 to 218 s of CPU on average
+       at the four corners against the plan's 180 s (pending: bench_cpu), and the whole run
+       took 56 min 40 s (444 CPU-minutes; run of b3c5f51), within the plan's 60 minutes.
    * - R9: the self-test passes a stuck comparator
      - Needs the sequencer (not built).
      - Pending (signoff/pending: R9).
@@ -91,7 +91,8 @@ Runs named below:
        ss_cold) against the tester's full search.
      - det_err runs in the sign-off at every corner with 20 samples: 0.46, 0.71, 0.58, 0.77 dB
        at tt, ss_cold, ss_hot, ff_hot (met; whole run of 491aefc, all 80 samples); det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both
-       at code 0 (missed, pending; doc/attempts/det_loop-4.md).
+       at code 0 (missed, pending; doc/attempts/det_loop-4.md); the same in the run of
+       b3c5f51 with the full search in three runs a corner (0.38 and 0.54 dB).
    * - F2: the output stage does not switch as class E
      - pout prints vd_on_v and drain_eff_pct; project rows vd_on and drain_eff (tt).
      - Not fixed: vd_on 1.13 V and drain efficiency 41.2 % at tt (pending, attempts
@@ -117,15 +118,19 @@ Runs named below:
      - Phase 2 runs with no RF (EN stays 1 so that pa_bias keeps the replica's current,
        doc/failures.md 61) and VDET held; det_loop checks the split; CPU a sample in the
        README.
-     - 180 to 198 s a sample on average against 180 s (pending: bench_cpu, ci_budget);
-       det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both at code 0 (missed, pending;
-       doc/attempts/det_loop-4.md): VDET still settles in phase 1 (doc/failures.md 68).
+     - 167 to 218 s a sample on average against 180 s (pending: bench_cpu; run of
+       b3c5f51); det_loop 0.38 dB at tt and 0.54 dB at ss_cold, both at code 0 (missed,
+       pending; doc/attempts/det_loop-5.md): phase 1 reads VDET before it settles, and the
+       strobes' kick on VDET under the RF, which phase 2 leaves out, lifts the full search
+       (doc/failures.md 68, measured in part).
    * - G2: the CI total is over budget
      - The swap fault aimed at the nominal row swap_resid (4 short runs, not 80 samples);
-       the README's CPU table and the whole run's time.
-     - The whole run took 1 h 7 min 45 s (396 CPU-minutes) on 8 cores against the plan's 60
-       minutes (pending: ci_budget): the locked rows' benches run first (36 minutes), then
-       det_loop's two runs (30 minutes).
+       det_loop's full search split in three runs a corner that run side by side
+       (doc/attempts/ci_budget-1.md); the README's CPU table and the whole run's time.
+     - The whole run took 56 min 40 s (444 CPU-minutes) on 8 cores, within the plan's 60
+       minutes (run of b3c5f51, nothing else running): the locked rows' benches first (35
+       minutes), then det_loop's six runs beside the other rows (21 minutes), the faults
+       63 s.
    * - G3: in test mode a tester cannot hold a code
      - The direct sub-mode: the detector bench and det_loop set the code from CODE with
        TM = 1 and strobe through CLK; the sequencer's bench comes with the sequencer.

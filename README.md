@@ -62,7 +62,7 @@ each row covers.
 | wake (ns) | <= 200 | 35.0 | 63.3 | 107.9 | 24.2 | met |
 | ipd (uA, ff_hot) | <= 2 | - | - | - | 0.95 | met |
 | vds_peak (V, at 0.95 V) | <= 3.7 | 2.00 | 1.88 | 1.67 | 2.09 | met |
-| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.46 | 0.71 | 0.58 | 0.77 | met (run of 491aefc, rshunt 1 Gohm: all 80 samples ran; the other figures of this table come from adb59a0) |
+| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.46 | 0.71 | 0.58 | 0.77 | met (runs of 491aefc and b3c5f51, rshunt 1 Gohm: all 80 samples ran; the other figures of this table come from adb59a0) |
 | hd3 (dBc, stretch) | <= -35 | -24.1 | -25.2 | -32.1 | -23.3 | missed (stretch) |
 | pae_typical (%, stretch) | >= 35 | 27.5 | - | - | - | missed (stretch) |
 | model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
@@ -79,12 +79,12 @@ each row covers.
 | project: code_range (dB, at 0.95 V) | 6 to 8 | 6.59 | 6.29 | 7.84 | 6.52 | met |
 | project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.053 | 0.325 | 0.314 | 0.124 | met |
 | project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0 | 0.063 | 0.063 | 0 | met |
-| project: det_loop (dB, nominal) | <= 0.1 | 0.36 (code 0) | 0.55 (code 0) | - | - | missed (pending) |
+| project: det_loop (dB, nominal) | <= 0.1 | 0.38 (code 0) | 0.54 (code 0) | - | - | missed (pending; runs of 491aefc and b3c5f51) |
 | project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 
-Figures in brackets are printed at that corner but judged only at tt. det_err's figures are from the
+Figures in brackets are printed at that corner but judged only at tt. The whole run of b3c5f51 (the same cells; det_loop's search in three runs) gave every figure of this table as printed here. det_err's figures are from the
 run of 491aefc (all 80 samples): the mean plus 3 times the sample standard deviation of each
 corner's err_db, computed from the samples' command.log files; the per-code means below
 are from the run of adb59a0. The planted faults:
@@ -132,7 +132,7 @@ machine, and runs `make test`.
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
 thread a run). The detector, detector_loop, cmp_offset and cmp_swap figures are the
-benches' own `cpu_s` in the whole run above; pout, wake, pdown and vpeak are the user CPU
+benches' own `cpu_s` in the whole run of b3c5f51 below; pout, wake, pdown and vpeak are the user CPU
 seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_hot, vpeak at
 0.95 V), run earlier while other simulations shared the machine.
 
@@ -142,21 +142,24 @@ seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_ho
 | wake | tt | 126 | <= 60 (over: doc/attempts/wake_cpu-1.md) |
 | pdown | ff_hot | 59 | - |
 | vpeak | tt, 0.95 V, with the enable edge | 182 | <= 240 |
-| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 184 / 195 / 180 / 198 (19 samples at ss_cold and ff_hot) | <= 180 (over at tt, ss_cold and ff_hot: doc/attempts/det_cpu-6.md to -8.md) |
-| detector_loop | tt / ss_cold, nominal | 1830 / 1834 (two-phase 215 and 241, full search 1614 and 1594) | <= 900 (over) |
-| cmp_offset | one sample, mean of 20 at each corner | 33 to 40 (means at the four corners) | - |
-| cmp_swap | tt | 21.2 | - |
+| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 210 / 201 / 167 / 218 | <= 180 (over at tt, ss_cold and ff_hot: doc/attempts/det_cpu-6.md to -8.md) |
+| detector_loop | tt / ss_cold, nominal, parts 0, 1, 2 (codes 0-2; 3-5 and 6-7 after a lead-in) | 764, 1015, 862 / 840, 1042, 859 (two-phase 204 to 226 of each) | <= 900 (part 1 over) |
+| cmp_offset | one sample, mean of 20 at each corner | 36 to 40 (means at the four corners) | - |
+| cmp_swap | tt | 22.9 | - |
 
-The last whole run (`.ci/run` on a clean clone of 491aefc, rshunt 1 Gohm in the detector decks, 2026-12-23 10:05 to 11:07 UTC) took 1 h 2 min 26 s with all 80 detector samples, SIGNOFF FAIL only because det_err's pending row had to go (removed since). The run of adb59a0 (installs, unit tests, `signoff run` with its
-planted faults, the pending list) took 1 h 7 min 45 s of wall time on 8 cores and 396 minutes
-(23,749 s) of user CPU, against the plan's 60 minutes (pending: ci_budget). In that run the
-sign-off started the benches of the locked rows first (pout, wake, pdown, the 80 detector
-samples, vpeak: 08:53 to 09:27), then the project's rows in the order of their [[spec]]
-entries, det_loop first (its two runs from 09:28 to about 09:58, 30 minutes each on a
-loaded machine), and the planted faults last (54 s). The run's length is the locked rows'
-36 minutes plus det_loop's 30: a det_loop run must cost under about 20 minutes, or the
-detector samples less, for the whole run to fit the plan. The run before it (2026-12-23
-07:13 to 08:17 UTC, the same cells, det_loop listed after the crossing rows) took 1 h 4 min.
+The last whole run (`.ci/run` on a clean clone of b3c5f51: installs, unit tests, `signoff
+run` with its planted faults, the pending list; 2026-12-23 17:03 to 18:00 UTC, nothing
+else running) took 56 min 40 s of wall time on 8 cores and 444 minutes (26,640 s) of user
+CPU, within the plan's 60 minutes, SIGNOFF OPEN. The sign-off starts the benches of the
+locked rows first (pout, wake, pdown, vpeak, the 80 detector samples: 17:03 to 17:38),
+then the project's rows in the order of their [[spec]] entries, det_loop first: its six
+runs (the tester's full search split in three a corner, benches/detector_loop.py) ran side
+by side from 17:38 to 17:59 with the other rows' runs, and the planted faults last (63 s).
+Before the split, det_loop was one run a corner of about 25 minutes after the locked rows'
+36, and the whole run took 1 h 2 min 26 s (run of 491aefc) and 1 h 7 min 45 s (run of
+adb59a0; doc/attempts/ci_budget-1.md). The run of b3c5f51 before this one (15:31 to 16:42
+UTC) took 1 h 10 min 21 s while a design-only diagnosis ran two ngspice processes beside
+it; its figures were the same.
 ## Files
 
 | path | what |

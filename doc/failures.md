@@ -432,7 +432,13 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     40 ns VDET also drifts down by about 1.7 mV in 60 ns (G's DC through RB and the
     divider, about 58 ns). Commands: build/lead/expD (a copy of the tt sample-1 deck of
     `signoff sim dev/det.toml detector --corner tt --samples 2`, phase 1, those nodes
-    written) and build/lead/rbexp (pa_det alone, tt nominal).
+    written) and build/lead/rbexp (pa_det alone, tt nominal). Measured later at ss_cold
+    (doc/attempts/det_loop-5.md): the sink's gate NB starts 26 mV high and decays with about
+    13 ns, which holds part of the rise; and the comparator's strobes kick VDET by about
+    +10 and -12 mV at each CLK edge under the RF, lifting it 2 to 5 mV before a decision,
+    which phase 2 (VDET held through 1 ohm) leaves out. Phase 1 on the full search's
+    schedule (912 ns) and a doubled sink were tried on copies: 0.16 to 0.27 dB left, and no
+    change; not taken.
 
 69. **Detector samples stop at "timestep too small" in a phase-2 decision (open).** What
     failed: det_err gave no value for 2 of 80 samples in each of two whole runs: tt sample 5
