@@ -159,7 +159,9 @@ Before the split, det_loop was one run a corner of about 25 minutes after the lo
 36, and the whole run took 1 h 2 min 26 s (run of 491aefc) and 1 h 7 min 45 s (run of
 adb59a0; doc/attempts/ci_budget-1.md). The run of b3c5f51 before this one (15:31 to 16:42
 UTC) took 1 h 10 min 21 s while a design-only diagnosis ran two ngspice processes beside
-it; its figures were the same.
+it; its figures were the same. The run of e0ddee1 (the same benches; 2026-12-23 18:10 to
+19:08 UTC, nothing else running) took 57 min 35 s and 451 CPU-minutes, SIGNOFF OPEN, the
+planted faults 2 of 2 caught.
 ## Files
 
 | path | what |

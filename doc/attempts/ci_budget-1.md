@@ -33,3 +33,5 @@ Figures:
    rows' runs dispatched by 17:38, det_loop's six runs 17:38 to 17:59 (CPU 764, 1015 and
    862 s at tt, 840, 1042 and 859 s at ss_cold), the planted faults 63 s. Met, with 3 min
    20 s to spare: the run is still the locked rows' 35 minutes plus det_loop's longest part.
+   The run of e0ddee1 (the same benches, 18:10 to 19:08 UTC, nothing else running): 57 min
+   35 s, det_loop's runs from 38 minutes into the run; the margin is 2 to 3 minutes.
