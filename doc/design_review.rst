@@ -90,9 +90,10 @@ Runs named below:
        det_err at every corner with 20 samples; project row det_loop (nominal, tt and
        ss_cold) against the tester's full search.
      - det_err runs in the sign-off at every corner with 20 samples: 0.46, 0.71, 0.58, 0.77 dB
-       at tt, ss_cold, ss_hot, ff_hot (met; whole run of 491aefc, all 80 samples); det_loop 0.36 dB at tt and 0.55 dB at ss_cold, both
-       at code 0 (missed, pending; doc/attempts/det_loop-4.md); the same in the run of
-       b3c5f51 with the full search in three runs a corner (0.38 and 0.54 dB).
+       at tt, ss_cold, ss_hot, ff_hot (met; whole runs of 491aefc and b3c5f51, all 80 samples);
+       det_loop 0.38 dB at tt and 0.54 dB at ss_cold, both at code 0 (missed, pending;
+       doc/attempts/det_loop-5.md; runs of 491aefc and b3c5f51, the latter with the full
+       search in three runs a corner; 0.36 and 0.55 dB in the run of adb59a0).
    * - F2: the output stage does not switch as class E
      - pout prints vd_on_v and drain_eff_pct; project rows vd_on and drain_eff (tt).
      - Not fixed: vd_on 1.13 V and drain efficiency 41.2 % at tt (pending, attempts
