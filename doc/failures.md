@@ -486,3 +486,15 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     those at 1e-3). chgtol 1e-13 (113 s) moved the levels by up to 0.8 mV and was not taken;
     trtol 20, vntol 1e-5 and abstol 1e-10 changed nothing; a largest step of 100 to 500 ps
     in place of 50 ps saved 3 to 5 % (doc/attempts/det_cpu-5.md).
+
+## Power measurement (benches/power.py, benches/pout.sp)
+
+90. **The saved transient did not start at its start time.** What failed: a window of the
+    last whole cycles that ends at tstop and starts at tstart held one cycle fewer than
+    planned: in a probe deck of the coil model (`tran 2p 10n 5n`, ngspice-45) the first
+    saved point was at 5.00056 ns, so the 5 ns after tstart spanned 11.999 cycles of
+    2.4 GHz, and the script counts 11. Cause: ngspice saves the first time point at or after
+    tstart, not tstart itself (the old deck's `linearize` started at tstart and hid it). Fix:
+    the pout deck saves from 35.8 ns, 33 ps before its last 10 whole cycles (35.833 to
+    40 ns); power.py takes the last whole cycles that the saved points span and prints
+    how many (`power.py: 10 whole cycles ...` in each run's post.log).
