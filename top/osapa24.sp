@@ -1,61 +1,4 @@
-* osapa24: the macro. A 2.4 GHz differential class-E power amplifier on IHP SG13G2
-* (architecture.md, block diagram). Leaf cells (cells/*.sp) are instantiated by name;
-* the coils (top/coil.sp, Q = 8 at 2.4 GHz) lie here, outside the drawn core.
-* Decks `.include top/coil.sp` and this file, and set `.param coil_rfrac` (1 for loss
-* rows, 0 for stress and leakage rows).
-*
-* Ports (no sequencer yet: the test-mode pins reach the comparator directly)
-*   RFIP, RFIN   RF drive, antiphase, each from 50 ohm (benches/inc/rf_drive.sp)
-*   RFOUT        single-ended output into the 50 ohm load
-*   EN           VDD logic: 1 transmit, 0 power-down
-*   CODE2..0     power code, 7 full power (every Cx unit out), 0 least
-*   TM           VDD logic: 1 test mode, detector and comparator on
-*   CLK          tester clock; in test mode its rising edge strobes the comparator
-*                (the sequencer, pa_seq, will take this clock)
-*   POL          comparator input-swap polarity, held for a whole level search
-*                (one polarity per search, design review F6; the tester averages the
-*                trip levels of both polarities)
-*   VTH          tester-set comparator level
-*   CMPO         the comparator's latched decision: 1 when the detected level is above
-*                VTH's, in both polarities (DEC, PASS and DONE come with pa_seq)
-*   VDD          1.08-1.32 V: bias, driver, detector, comparator and logic
-*   VDDPA        0.85-0.95 V: output stage
-*   VSS          ground
-*
-* Output network ("hand-run": the output stage alone, pa_core with an ideal sine gate
-* drive, not kept; "macro": benches/pout.sp and vpeak.sp through dev/drv.toml):
-* - DC-feed coils LF1 0.90 nH (13.6 ohm) to D1 and LF2 0.61 nH (9.2 ohm) to D2: the
-*   finite-DC-feed form (second reference, section II.A, eq. (1) with the feed
-*   inductance as a tuning element), small so that their DC resistance, omega*L/8 =
-*   1.7 and 1.15 ohm, costs little at 35 to 50 mA a side.
-* - Lattice (LC) balun, X = 38 ohm: one arm series L (LB 2.52 nH) from D1, the other
-*   series C (CB 1.745 pF) from D2, tied at NBO. Each drain sees X^2/(2 * 50 ohm) =
-*   14.4 ohm at 2.4 GHz. The lattice's two shunt elements (a C at D1, an L at D2, each
-*   of reactance X) are folded into the feed coils and Cp1, Cp2, so the only coils that
-*   carry DC are LF1 and LF2 and the only DC path from VDDPA to VSS runs through M1 and
-*   M2 (R1): NBO reaches the load through CBLK (20 pF, 3.3 ohm at 2.4 GHz), and LB's
-*   DC ends there. Higher X (45 to 85 ohm) with narrower switches gave no more drain
-*   efficiency on the hand-run (41 to 50 % at 12 to 15 dBm): the Q = 8 coils of this
-*   network then lose about a third of the power, and the switch still turns on near
-*   VDDPA with a sine-like gate.
-* - 2f0 trap (R2, F3): the drains' second harmonic is common mode (D1, D2 in antiphase),
-*   so CD1, CD2 (2.0 pF each, 36.5 um square) from the drains to DM and LD (0.25 nH,
-*   Q = 8 at 4.8 GHz, top/coil.sp fq) from DM to VSS resonate (2 CD with LD) at 5.0 GHz
-*   with typical MIM and 4.8 GHz with the worst-case MIM (+10 %), and short it before
-*   the balun (0.275 nH, 4.8 GHz typical, left ss_cold at -29.0 dBc). At 2.4 GHz DM is a virtual ground for the
-*   differential drive: each drain only sees 2 pF, counted in Cp1 and Cp2. The load and
-*   the detector on RFOUT see the filtered output: hd2 about -33 dBc (macro, tt). A
-*   series LT-CT trap at NBO (LT 1.5 to 3 nH, Q = 8 at 4.8 GHz) cost 0.4 to 0.8 dB and
-*   3 to 8 points of drain efficiency for -26 to -31 dBc (hand-run); this one costs
-*   about 0.3 dB at tt and gains drain efficiency at ss (hand-run).
-* - Gate 2f0 trap (R4, duty): the gates' even harmonics are common mode too, and they
-*   are what moves the share of the cycle that a gate spends above its mean (VGB):
-*   a waveform of odd harmonics only spends exactly half the cycle above its mean.
-*   CG1, CG2 (1.0 pF, 25.8 um square) to GM and LG (0.55 nH, Q = 8 at 4.8 GHz) short
-*   the gates' 2f0 common mode: duty 52.8 % and a gate 0.0 to 1.47 V at tt, against
-*   56.7 % and -0.12 to 1.40 V without it (dev/drv_pout.sp, tt); on vpeak at 0.95 V the
-*   duty is 50 to 54.2 % at every corner. Each gate carries 1 pF more at 2.4 GHz, which
-*   L2 resonates.
+* osapa24: the macro, a 2.4 GHz differential class-E PA on IHP SG13G2: cells, Q = 8 coils (top/coil.sp), balun, 2f0 traps, match, logic, wire loads
 .subckt osapa24 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA VSS
 
 * ---- enable and code gating (VDD logic, lv devices) ------------------------------
@@ -85,10 +28,9 @@ XCIP RFIP INP cap_cmim w=17.8u l=17.8u
 XCIN RFIN INN cap_cmim w=17.8u l=17.8u
 XLM INP INN coil ind=13.2n rfrac={coil_rfrac}
 XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
-* driver loads: stage-1 coils 6.0 nH, stage-2 coils 0.75 nH, from VDD. L2 resonates CC2
-* (35 pF) in series with the 3 mm switch gate and the gate trap's 1 pF: 0.75 nH gave
-* the most output at ss_hot, where the gate swing is smallest (0.65 and 0.85 nH lost
-* 0.3 and 0.2 dB there, macro, drv_pout).
+* driver loads from VDD: stage-1 coils 6.0 nH; stage-2 coils 0.75 nH resonate CC2 (35 pF)
+* in series with the 3 mm switch gate and the gate trap's 1 pF, for the most output at
+* ss_hot, where the gate swing is smallest (pout)
 XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}
 XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
 XL2P VDD_DRV S2P coil ind=0.75n rfrac={coil_rfrac}
@@ -96,18 +38,30 @@ XL2N VDD_DRV S2N coil ind=0.75n rfrac={coil_rfrac}
 
 * ---- output stage, feed and balun ------------------------------------------------
 XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core
+* DC-feed coils (finite DC feed: second reference, section II.A, eq. (1), the feed coil a
+* tuning element): LF1 0.90 nH (13.6 ohm) carries the lattice's folded shunt C at D1, LF2
+* 0.61 nH (9.2 ohm) its folded shunt L at D2; small, so their DC resistance (omega L / 8:
+* 1.7 and 1.15 ohm) costs little at 35 to 50 mA a side
 XLF1 VDDPA_I D1 coil ind=0.90n rfrac={coil_rfrac}
 XLF2 VDDPA_I D2 coil ind=0.61n rfrac={coil_rfrac}
+* lattice balun, X = 38 ohm (series L arm from D1, series C arm from D2, tied at NBO): each
+* drain sees X^2 / (2 * 50 ohm) = 14.4 ohm; its shunt elements are folded into LF1, LF2,
+* Cp1, Cp2, so the only DC path from VDDPA to VSS is through M1, M2 (R1). LB 2.52 nH
 XLB D1 NBO coil ind=2.52n rfrac={coil_rfrac}
 * CB 1.745 pF: 34.1 um square
 XCB D2 NBO cap_cmim w=34.1u l=34.1u
-* drain common-mode trap at 2f0: CD1, CD2 from the drains to DM, LD from DM to VSS
+* drains' 2f0 trap: the second harmonic is common mode (D1, D2 in antiphase); CD1, CD2
+* 2.0 pF (36.5 um square) to DM and LD 0.25 nH (Q = 8 at 4.8 GHz) resonate at 5.0 GHz with
+* typical MIM and 4.8 GHz at cap wcs (+10 %); at 2.4 GHz DM is a virtual ground, so each
+* drain sees 2 pF, counted in Cp1, Cp2 (hd2 at the load: row hd2)
 XCD1 D1 DM cap_cmim w=36.5u l=36.5u
 XCD2 D2 DM cap_cmim w=36.5u l=36.5u
 XLD DM VSS coil ind=0.25n rfrac={coil_rfrac} fq=4.8e9
-* DC block to the load: CBLK 20 pF, 115.5 um square
+* DC block to the load: CBLK 20 pF (115.5 um square), 3.3 ohm at 2.4 GHz
 XCBLK NBO RFOUT cap_cmim w=115.5u l=115.5u
-* gate common-mode trap at 2f0: CG1, CG2 from the gates to GM, LG from GM to VSS
+* gates' 2f0 trap: the gates' even harmonics are common mode and move the share of the
+* cycle a gate spends above VGB; CG1, CG2 1.0 pF (25.8 um square) to GM and LG 0.55 nH
+* (Q = 8 at 4.8 GHz) short them (duty rows); L2 resonates the 1 pF more a gate
 XCG1 G1 GM cap_cmim w=25.8u l=25.8u
 XCG2 G2 GM cap_cmim w=25.8u l=25.8u
 XLG GM VSS coil ind=0.55n rfrac={coil_rfrac} fq=4.8e9
