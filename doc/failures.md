@@ -486,3 +486,72 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     those at 1e-3). chgtol 1e-13 (113 s) moved the levels by up to 0.8 mV and was not taken;
     trtol 20, vntol 1e-5 and abstol 1e-10 changed nothing; a largest step of 100 to 500 ps
     in place of 50 ps saved 3 to 5 % (doc/attempts/det_cpu-5.md).
+
+## Output stage and driver rework (cells/pa_core.sp, pa_drv.sp, pa_bias.sp, top/osapa24.sp; dev/stage_pout.sp)
+
+Runs: `signoff sim dev/drv.toml stage_pout --corner C --at g_NAME=VALUE ... -j 1`: the
+pout analysis on dev/stage_top.sp (the top with its network values as parameters), with
+each coil's loss; figures at code 7. The four cell files now hold a one-line title and
+each size's reason beside its device; what their headers recorded as history is in 70
+to 73.
+
+70. **pa_core's history.** A 2.4 mm switch lost 0.6 dB at ss_hot on the macro with the
+    landed driver (49), so the switch stays 3 mm. The bank's unit-2 switches of 1032,
+    1200 and 1716 um gave 5.5 dB at ss_cold and 8.1 and 9.9 dB at ss_hot on the code walk
+    of vpeak (50, doc/attempts/code_range-3.md): the width trades ss_hot against ss_cold.
+    Each switch is 60 instances of 50 um (first 20 of 100 um, 3), splitting the kit's
+    rgo = 35 ohm an instance to 0.58 ohm.
+71. **pa_drv's history.** Stage 2 at 10 x 85 um a side detuned L2 and lost swing, and
+    narrower than 6 x 60 um lost output at ss_hot (second cut, tuned on the macro with
+    dev/drv_pout.sp at the four corners). Kick followers of 50 um left the gate at -0.18 V
+    7 ns after EN at ff_hot, and the 100 um followers cost 0.016 dB at ss_hot (54).
+72. **pa_bias's history.** 15 VGB copies (0.23 mA) took about 270 ns to charge the gates'
+    DC nodes and failed the wake row; 60 copies take about 70 ns. A 300 um header dropped
+    enough at ss_hot to starve the VBD mirror (VBD 0.885 V against 0.91 V, 0.4 dB less
+    output); 1200 um holds it. VBD from 24 copies gave 12.97 dBm at ss_hot against 13.03
+    with 32. The block takes 1.66 mW at tt against its 1 mW budget, for the VGB branch
+    that the wake needs, and VGB settles within 10 % 70 ns after EN against the block
+    table's 40 ns (whole run of the README).
+73. **The top's history.** Lattice reactances of 45 to 85 ohm with narrower switches gave
+    no more drain efficiency on hand-runs of the stage alone (41 to 50 % at 12 to 15 dBm).
+    The drain trap at 0.275 nH left ss_cold at -29.0 dBc (46); a series LT-CT trap at the
+    balun's node cost 0.4 to 0.8 dB (45); without the gate trap the duty was 56.7 % at tt
+    (47); L2 of 0.65 and 0.85 nH lost 0.3 and 0.2 dB at ss_hot (49).
+74. **The driver's power follows the corner, not the switch (open).** What failed: the
+    driver at 36.5 mW at tt against 20 mW (doc/attempts/stage_targets-1.md). Measured
+    (stage_pout, landed design): stage 2 draws 25.3 mA at tt and 16.0 mA at ss_hot, stage 1
+    5.1 and 3.9 mA; stage 2 delivers 9.5 mW into the L2 coils and 6.3 mW into the gate
+    nodes at tt (4.5 and 2.9 mW at ss_hot), a class-B stage at about half efficiency. At
+    ss_hot stage 1 is saturated (S1 0.11 to 2.0 V, X2 0.12 to 1.77 V) and S2 still swings
+    only 0.42 to 1.71 V: the tank at S2 (about 56 ohm, L2's Q = 8 in parallel with the
+    gate) holds the swing, and wider stage-2 devices (8 and 10 x 60 um, L2 retuned) or a
+    stronger stage 1 did not move S2's trough. The L2 loss for a gate swing Vg is about
+    Vg^2 omega Cg / (2 Q k) (k the CC2 divider), so it falls only with the gate's
+    capacitance; a 2 to 2.4 mm switch saved 2 to 8 mW at tt but ss_hot fell to 12.1 to
+    12.9 dBm, where the switch is current-limited by its 1.35 V gate peak. Stage tails as
+    current sources mirrored from VBD (800 to 1400 um with a hold cap) scale with the
+    reference, 9.6 mA at ss_hot against 15.6 at tt at 1100 um, and cut ss_hot to 10 to
+    12 dBm. Cross-coupled caps from each drain to the other gate (second reference, section
+    III; 0.5 to 1.5 pF) gave ss_hot 0.03 to 0.13 dB and cost 0.7 to 2 points of drain
+    efficiency at tt. Not fixed.
+75. **The output coils' loss sits near the lattice's floor at this load (open).** What
+    failed: 2.20 dB at tt against 1.8 dB (LF1 6.7, LF2 7.4, LB 7.8, LD 0.6 mW for 34.1 mW
+    out; stage_pout, tt). Cause, from the coil currents of that run: the lattice's series
+    arm carries I_out sqrt(1/4 + (R_L/X)^2); at X = 38 ohm LB's fundamental is 57.1 mA
+    peak for 36.9 mA into the load, so LB alone takes (X/(4 R_L) + R_L/X)/8 of the output,
+    0.19 in theory and 0.23 measured, least (0.125) at X = 2 R_L, where each drain would
+    see 100 ohm (X^2 / (2 R_L)) and the stage would give about 8 dB less. LF2 (9.2 ohm) carries 92 mA of
+    fundamental across the drain's 0.85 V, the tank's reactive current through the drain's
+    4 to 5 pF: its AC loss (4.9 mW) is twice its DC loss (2.5 mW). Higher X (44, 50 ohm)
+    with a 2 to 3 mm switch gave 2.28 to 2.42 dB at tt and less output at every corner;
+    LF1 1.1 nH, LF2 0.75 nH with Cp2 at 37 fF gave the least, 2.14 dB at 15.21 dBm.
+    Not fixed; the drain capacitance sets the feed coils' current (J1).
+76. **Zero-voltage turn-on with the trap after the balun reached one drain only (open).**
+    What failed: with the drains' trap removed and a series LT-CT trap (LT 2 nH, Q = 8 at
+    4.8 GHz, CT 0.55 pF) from RFOUT to VSS, and the shunt capacitance cut, D1 turned on at
+    0.14 V while D2 turned on at 1.15 V (13.97 dBm, 31.4 % drain efficiency, coils 3.40 dB
+    at tt; doc/attempts/vd_on-2.md). Cause: the lattice loads the drains unlike at the
+    harmonics (D1 sees LB's high reactance, D2 reaches NBO through CB's low one), so one
+    network value cannot tune both for the class-E ring-down, and the second harmonic that
+    the drains now carry flows through the feed coils and LB (their loss rose by about
+    6 mW). Not fixed.
