@@ -555,3 +555,14 @@ to 73.
     network value cannot tune both for the class-E ring-down, and the second harmonic that
     the drains now carry flows through the feed coils and LB (their loss rose by about
     6 mW). Not fixed.
+77. **The switch gate's peak at ss_hot stays near 1.35 V whatever drives it (open).** What
+    failed: ss_hot's output at 13.2 to 13.4 dBm against the 13.8 dBm target over every
+    driver and switch size tried (doc/attempts/stage_targets-2.md). Measured (stage_pout,
+    ss_hot): the gate peaks at 1.26 to 1.39 V and stage 2's drain troughs at 0.38 to
+    0.41 V with stage 2 at 6 to 12 x 60 um, stage 1 at 150 to 300 um and VBD from 32 to
+    48 copies, while stage 1 is saturated (X2 up to 1.8 V). Cause: the 3 mm gate's
+    capacitance doubles as it turns on (tables/README.md: 1.06 fF/um near threshold, 1.95
+    fF/um at 1.2 V), so the gate's peak costs charge that grows with it, and a wider switch
+    lowers the peak (1.26 V at 3.6 mm) as much as it adds width. Not fixed; the input's
+    drive at 0.7 V (twice the specification's) gave 13.40 dBm, so the limit is the gate,
+    not the driver's input.
