@@ -5,6 +5,9 @@ stage_pout: osapa24 (dev/stage_top.sp) at code 7, steady state, 0 dBm drive; pou
 * cycles (ploss_X_mw; for LF1 also from the voltage across Rdc, v^2/R, as a check), the
 * output coils' loss in dB, 10 log10((Pout + P_coils_out)/Pout), the driver coils' total,
 * the gate extremes and duty, the drain extremes, and the stage's DC power.
+* Its defaults are the landed design plus the stubs that let --at switch on the tried
+* elements (37 fF cross caps D2-G1 and D1-G2, 37 fF at NBO, an open trap at RFOUT, 1 mohm
+* under LD): 15.325 dBm at tt against 15.36 on benches/pout.sp.
 .include top/coil.sp
 .include dev/stage_top.sp
 .include benches/inc/rf_drive.sp

@@ -564,5 +564,5 @@ to 73.
     capacitance doubles as it turns on (tables/README.md: 1.06 fF/um near threshold, 1.95
     fF/um at 1.2 V), so the gate's peak costs charge that grows with it, and a wider switch
     lowers the peak (1.26 V at 3.6 mm) as much as it adds width. Not fixed; the input's
-    drive at 0.7 V (twice the specification's) gave 13.40 dBm, so the limit is the gate,
+    drive at 1.9 times the specification's amplitude gave 13.40 dBm, so the limit is the gate,
     not the driver's input.
