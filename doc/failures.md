@@ -554,7 +554,9 @@ to 73.
     harmonics (D1 sees LB's high reactance, D2 reaches NBO through CB's low one), so one
     network value cannot tune both for the class-E ring-down, and the second harmonic that
     the drains now carry flows through the feed coils and LB (their loss rose by about
-    6 mW). Not fixed.
+    6 mW). Tuning each drain by its own feed coil (doc/attempts/vd_on-3.md) moved the two
+    turn-ons in opposite directions; they met at 0.38 V (LF1 1.9 nH, LF2 0.7 nH) with
+    32.0 % drain efficiency and hd2 -24.8 dBc. Not fixed.
 77. **The switch gate's peak at ss_hot stays near 1.35 V whatever drives it (open).** What
     failed: ss_hot's output at 13.2 to 13.4 dBm against the 13.8 dBm target over every
     driver and switch size tried (doc/attempts/stage_targets-2.md). Measured (stage_pout,
