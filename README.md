@@ -39,11 +39,62 @@ The drains' and the gates' second harmonics are common mode (the halves run in
 antiphase), so each 2f0 trap sits between the two nodes' midpoint and VSS and is not
 seen by the differential fundamental (top/osapa24.sp).
 
-Ports: `top/osapa24.sp` (`RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD
-VDDPA VSS`). POL holds one comparator swap polarity for a whole level search; a tester
-finds the VTH trip level in both polarities and averages them (doc/design_review.rst).
-In test mode (TM = 1) CODE sets the code directly and every CLK rising edge strobes the
-comparator (the direct sub-mode, which the sequencer keeps).
+## Ports
+
+The macro, `osapa24` in `top/osapa24.sp`:
+
+| port | kind | meaning |
+|---|---|---|
+| RFIP, RFIN | RF in | antiphase drive, each from 50 ohm (benches/inc/rf_drive.sp: 0 dBm available differential power, 50 ps edges) |
+| RFOUT | RF out | single-ended, into the 50 ohm load |
+| EN | VDD logic | 1 transmit, 0 power-down (RF drive may still be present) |
+| CODE2..CODE0 | VDD logic | power code: 7 full power (every Cx unit out), 0 least |
+| TM | VDD logic | 1 test mode: detector and comparator on |
+| CLK | VDD logic | tester clock; in test mode its rising edge strobes the comparator (the direct sub-mode, which the sequencer will keep) |
+| POL | VDD logic | comparator input-swap polarity, held for a whole level search; a tester finds the VTH trip level in both polarities and averages them (doc/design_review.rst, F6) |
+| VTH | analog in | tester-set comparator level, 0 to VDD |
+| CMPO | VDD logic out | the comparator's latched decision: 1 when the detected level is above VTH's, in both polarities |
+| VDD | supply | 1.08-1.32 V: bias, driver, detector, comparator and logic |
+| VDDPA | supply | 0.85-0.95 V: output stage |
+| VSS | supply | ground |
+
+The leaf cells (`cells/`), in the order of their `.subckt` lines:
+
+| cell | port | meaning |
+|---|---|---|
+| pa_bias | VDD, VSS | bias supply and ground |
+| | EN | 1 on; 0 opens the header and pulls VGB, VBD, VBN to VSS |
+| | VGB | switch-gate DC for pa_core, from an sg13_hv replica of the switch (0 V at EN = 0) |
+| | VBD | gate bias of the driver's two stages, from an sg13_hv replica of the driver devices |
+| | VBN | about 10 uA into pa_det's reference device |
+| pa_drv | VDD, VSS | driver supply and ground |
+| | EN | 1 transmit; 0 opens every branch (EN-gated footers) |
+| | VBD | stage gate bias from pa_bias |
+| | INP, INN | stage-1 gates, after the input match in the top (DC-blocked there) |
+| | S1P, S1N, S2P, S2N | stage-1 and stage-2 drains; their coil loads are in the top |
+| | G1, G2 | the switch gates, through the coupling caps; G1 in phase with RFIP |
+| pa_core | D1, D2 | switch drains; the feed coils, balun and drain trap are in the top |
+| | G1, G2 | switch gates, AC-driven by pa_drv |
+| | VGB | gate DC from pa_bias |
+| | ENB | 1 in power-down: pulls G1, G2 to VSS |
+| | B0, B1, B2 | 1 switches bank unit k in (more C, less power); the top makes Bk = EN and not CODEk |
+| | VDDPA, VSS | the off units' bias resistors' supply; ground |
+| pa_det | VDD, VSS | supply and ground |
+| | TM | 1 on; 0: no static current, every node tied |
+| | VBN | bias from pa_bias (0 V at EN = 0) |
+| | RFOUT | the macro's output (the capacitive tap's input) |
+| | VTH | tester level, the replica follower's gate |
+| | VDET, VREP | detector output (hold capacitor) and replica output, pa_comp's inputs |
+| pa_comp | VDD, VSS | supply and ground |
+| | TM | test mode; 0 holds OUT at 0 |
+| | CLK | strobe (CLK and TM, made in the top): low resets and samples, a rising edge decides, the SR latch holds the decision |
+| | SWAP | input swap (the macro's POL) |
+| | INP, INN | inputs, 0.15 V to VDD - 0.3 V |
+| | OUT | 1 when V(INP) > V(INN), in both SWAP states |
+
+pa_core and pa_drv take some sizes as subcircuit parameters (pa_core: msw, cp1w, cp2w;
+pa_drv: m2, w1, ng1, cc1w, cc2w), and pa_bias its reference's; each default is the
+design, and the design-only bench dev/stage_top.sp varies them.
 
 ## Results
 
