@@ -35,9 +35,9 @@ mc:
 	@set -e; for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cmp_offset --corner $$c --samples 20; \
 	  $(SIGNOFF) sim $(CONFIG) detector --corner $$c --samples 20; done
 
-# the two-phase detector bench against the tester's full search (row det_err's check, det_loop)
+# the two-phase detector bench against the tester's full search at tt (the row det_loop runs ss_cold)
 loop:
-	@set -e; for c in tt ss_cold; do $(SIGNOFF) sim $(CONFIG) detector_loop --corner $$c --samples 0 --at loop_part=0,1,2; done
+	$(SIGNOFF) sim $(CONFIG) detector_loop --corner tt --samples 0 --at loop_part=0,1,2
 
 # each block's shortest bench at the crossings (doc/crossings.md); vpeak where VDDPA is 0.95 V
 crossings:

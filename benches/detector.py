@@ -6,20 +6,30 @@ transient in two phases; ngspice pauses it between them (`stop`, `alter`, `resum
 Verilog tester (Icarus through d_cosim) runs on one time line. d_cosim cannot start a second
 analysis in one run (it loses its ports), so the phases are not two analyses.
 
-Phase 1, the detector under the running PA (0 to T1 = 197 ns). Direct test mode (TM = 1, EN = 1,
-CODE from the pins): the tester steps the code 0 to 7, CLK stays low (no strobe). Code 0 is read
-40 ns after the start (the detector settles from its operating point, doc/failures.md 19), each
-later code 20 ns after its step (VDET settles with about 7 ns: 0.8 mV left after 20 ns, pa_det),
-each over 5 RF cycles. Read per code over that window: the mean of V(xdut.vdet) (L_k) and of
-the followers' shared drain V(xdut.xdet.dd) (DD_k), true power (the fundamental of V(RFOUT) by
-Fourier over the whole cycles), the peak of V(RFOUT), and a predicted trip P_k: a bench servo
-(an integrator, 1 ns) holds VTH where the replica's output equals VDET on average, so P_k is the
-trip of an ideal comparator and only centres phase 2's searches.
+Phase 1, the detector under the running PA (0 to T1 = 224 ns). Direct test mode (TM = 1, EN = 1,
+CODE from the pins): the tester steps the code 0 to 7, CLK stays low. Code 0 is read 40 ns after
+the start (the detector settles from its operating point, doc/failures.md 19), each later code
+20 ns after its step, each over 5 RF cycles. Read per code over that window: the mean of
+V(xdut.vdet), the node that pa_comp samples (L_k), of the hold node (HOLD; in pa_det as it stands
+that is VDET itself) and of the followers' shared drain V(xdut.xdet.dd) (DD_k), true power (the
+fundamental of V(RFOUT) by Fourier over the whole cycles), the peak of V(RFOUT), and a predicted
+trip P_k: a bench servo (an integrator, 1 ns) holds VTH where VREP equals VDET on average, so P_k
+is the trip of an ideal comparator and only centres phase 2's searches. After code 7's read the
+tester strobes twice at 100 MHz, VTH still the servo's (the kick probe, 27 ns).
+Figures of phase 1 (design review H3, J3): settle_ns, over the upward code steps 1-7, the latest
+time after the step on the CODE pins at which the one-RF-cycle average of VDET enters and stays
+within 1 mV of its last one-cycle average of the dwell (the read window's end); ripple_mv, the
+largest peak-to-peak of VDET within a read window; kick_mv, the largest move of VDET's one-cycle
+average across one probe strobe (from just before its CLK rise at pa_comp to just before the
+next, 10 ns later), under the RF, so a peak hold's rectification of the kick is in it; and
+kick_peak_mv (printed, not judged), the largest departure of that average from its level before
+the first probe strobe. Phase 2 holds the hold node; where that is the node pa_comp samples, as
+now, phase 2 cannot show the kick, which is why the probe runs in phase 1.
 
 Phase 2, the comparator's trips (T1 to the tester's DONE, no 2.4 GHz). The RF source's amplitude
 goes to 0 (and its period to 1 s, so that it sets no breakpoints); EN stays 1, since EN = 0 pulls
-pa_bias's VBN and so the replica's current to 0 (cells/pa_bias.sp). The bench holds VDET at L_k
-and DD at DD_k through 1 ohm resistors (1e12 in phase 1: `alter`), k the code on the CODE pins
+pa_bias's VBN and so the replica's current to 0 (cells/pa_bias.sp). The bench holds the hold node
+at its phase-1 level and DD at DD_k through 1 ohm resistors (1e12 in phase 1: `alter`), k the code on the CODE pins
 (B sources select the levels that the pause set): without the held drain the idle follower's
 10 uA would leave DD and lift the replica's drain by about 0.14 V. For each code the tester
 searches VTH through CMPO, once with POL = 0 and once with POL = 1, with a DAC of 0.5 mV steps
@@ -75,7 +85,7 @@ p_det_dbm_K, vtrip_mv_K, harm_db_K, vdet_mv_K (L_k), mv_per_db (code 0 to 1, tri
 power), offset_mv (largest half difference of the two polarities' trips), cal_raw_db (P_true -
 P_det at code 7 before calibration: what the generator needs), c_cal_db, calibrated (0 under
 --uncalibrated), saturated (searches that ended at a window edge; any fails the run),
-t_decide_ns, t_read_ns, strobes (phase 2's, with the clearing one) and cpu_s (CPU seconds of the
+settle_ns, ripple_mv, kick_mv, kick_peak_mv, t_decide_ns, t_read_ns, strobes (phase 2's, with the clearing one) and cpu_s (CPU seconds of the
 simulation).
 
 Run by signoff as a command bench (cell = the leaf cells): it includes $SIGNOFF_HEADER and
@@ -110,12 +120,17 @@ RLOAD = 50.0            # load of RFOUT
 F0 = 2.4e9              # RF frequency
 T_RF = 1.0 / F0
 
-# Phase 1 (seconds): code 0 read from T_FIRST, each later code SETTLE after its step, over W.
+# Phase 1 (seconds): code 0 read from T_FIRST, each later code SETTLE after its step, over W; then
+# the kick probe: two strobes at code 7 under the RF, PROBE long.
 T_FIRST = 96 * T_RF     # 40 ns
 SETTLE = 48 * T_RF      # 20 ns
 W_CYC = 5               # read window: 5 RF cycles (2.08 ns), whole cycles for the Fourier
 W = W_CYC * T_RF
-T1 = T_FIRST + W + 7 * (SETTLE + W)     # end of phase 1: 472 RF cycles, 196.7 ns
+T_READ7 = T_FIRST + W + 7 * (SETTLE + W)    # end of code 7's read window: 472 RF cycles, 196.7 ns
+PROBE = 65 * T_RF       # 27.1 ns: two strobes (CLK up 5 and 15 ns in) and a strobe period after the second
+T1 = T_READ7 + PROBE    # end of phase 1: 537 RF cycles, 223.8 ns
+HOLD = "xdut.vdet"      # the hold node that phase 2 holds: in pa_det it is VDET itself, the node pa_comp samples
+SETTLE_MV = 1.0         # settle_ns: the one-cycle average of VDET within this of its level at the dwell's end
 T_QUIET = 10e-9         # RF off to the clearing strobe of phase 2: the tank rings down, VTH moves to P_0
 
 # Tester (picoseconds).
@@ -134,7 +149,7 @@ T_SLACK = 2e-9          # after the tester's last read, before DONE stops the ru
 
 
 def phase1_times():
-    """Step time (s) and read window (s) of each code in phase 1."""
+    """Step time (s) and read window (s) of each code in phase 1 (code 0's step is the start)."""
     steps, windows = [], []
     for k in range(8):
         step = 0.0 if k == 0 else T_FIRST + W + (k - 1) * (SETTLE + W)
@@ -227,7 +242,7 @@ def tester_two_phase():
     phase1 = "\n".join(lines)
     return f"""`timescale 1ps/1ps
 // detector bench tester (generated by benches/detector.py), two phases.
-// Phase 1: codes 0-7 under the running PA, no strobe. Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
+// Phase 1: codes 0-7 under the running PA, then two strobes at code 7 (the kick probe). Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
 // (dac_rel = dac - {DAC_MID}); the bench holds VDET and DD at the phase-1 levels of the code set.
 module det_tester(cmpo, clk, pol, code, done, dac);
   input cmpo;
@@ -239,7 +254,13 @@ module det_tester(cmpo, clk, pol, code, done, dac);
   initial begin
     clk = 0; pol = 0; code = 0; done = 0; dac = {DAC_MID};
 {phase1}
-    #({p2_ps - step_ps[7]});
+    #({round(T_READ7 * 1e12) - step_ps[7]});
+    // kick probe: two strobes at code 7 under the RF, VTH from the bench's servo
+    #({T_STROBE // 2}) clk = 1;
+    #({T_STROBE // 2}) clk = 0;
+    #({T_STROBE // 2}) clk = 1;
+    #({T_STROBE // 2}) clk = 0;
+    #({p2_ps - round(T_READ7 * 1e12) - 2 * T_STROBE});
     // phase 2: one strobe clears the latch, then the searches
     step = {STEP2};
     strobe({DAC_MID}, d);
@@ -334,10 +355,11 @@ def deck_two_phase(header, netlist, includes, tmax):
     meas, hold = [], []
     for k, (a, b) in enumerate(windows):
         meas += [f"meas tran l{k} avg v(xdut.vdet) from={a:.6e} to={b:.6e}",
+                 f"meas tran h{k} avg v({HOLD}) from={a:.6e} to={b:.6e}",
                  f"meas tran dd{k} avg v(xdut.xdet.dd) from={a:.6e} to={b:.6e}",
                  f"meas tran pr{k} avg v(sv) from={a:.6e} to={b:.6e}",
-                 f'echo "LVL {k} $&l{k} $&dd{k} $&pr{k}"']
-        hold += [f"alter vl{k} dc = $&l{k}", f"alter vd{k} dc = $&dd{k}", f"alter vp{k} dc = $&pr{k}"]
+                 f'echo "LVL {k} $&l{k} $&dd{k} $&pr{k} $&h{k}"']
+        hold += [f"alter vl{k} dc = $&h{k}", f"alter vd{k} dc = $&dd{k}", f"alter vp{k} dc = $&pr{k}"]
     sources = "\n".join(f"VL{k} hl{k} 0 0\nVD{k} hdd{k} 0 0\nVP{k} hp{k} 0 0" for k in range(8))
     # the RF off: amplitude 0 and a period of 1 s, so that the pulse's corners set no breakpoints
     # (at 416.667 ps they held phase 2's step near 10 ps: 66k against 38k time points)
@@ -361,10 +383,10 @@ VPH ph 0 0
 BHD hd 0 V = {code_select("hl")}
 BHDD hdd 0 V = {code_select("hdd")}
 BPRED pred 0 V = {code_select("hp")}
-RHD xdut.vdet hd 1e12
+RHD {HOLD} hd 1e12
 RHDD xdut.xdet.dd hdd 1e12
 .control
-save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv) v(done)
+save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv) v(done) v(code0) v(code1) v(code2)
 stop when time > {T1:.6e}
 tran {tmax} {phase2_bound():.6e} 0 {tmax}
 {nl.join(meas)}
@@ -381,7 +403,7 @@ stop when v(DONE) > 0.5
 resume
 let tend = time[length(time) - 1]
 echo "TEND $&tend"
-wrdata p1.txt v(rfout) v(xdut.vdet)
+wrdata p1.txt v(rfout) v(xdut.vdet) v(xdut.clkg) v(code0) v(code1) v(code2)
 wrdata p2.txt v(cmpo) v(xdut.clkg) v(pol)
 .endc
 .end
@@ -500,6 +522,61 @@ def decision_times(t, cmpo, clk, pol, vdd, t_from, cmds):
     return worst, when, clk_delay, n
 
 
+def cycle_average(t, v, t0, t1):
+    """(times, one-RF-cycle running average of v) over t0..t1, on a grid of 64 points a cycle."""
+    tu = np.arange(t0, t1 + 1e-15, T_RF / 64)
+    c = np.convolve(np.interp(tu, t, v), np.ones(64) / 64, mode="valid")
+    return tu[63:], c
+
+
+def settling(t, vdet, pins, vdd):
+    """Phase 1 under the RF: (settle, ripple). settle: over the upward code steps 1-7, the latest time
+    after the step on the CODE pins (the first pin to cross VDD/2 after the tester's command) at which
+    the one-cycle average of VDET enters and stays within SETTLE_MV of its last one-cycle average of the
+    dwell. ripple: the largest peak-to-peak of VDET within a read window."""
+    steps, windows = phase1_times()
+    settle, ripple = 0.0, 0.0
+    for k in range(8):
+        a, b = windows[k]
+        inside = (t >= a) & (t <= b)
+        ripple = max(ripple, float(np.max(vdet[inside]) - np.min(vdet[inside])))
+        if k == 0:
+            continue
+        edges = []
+        for p in pins:
+            above = p > 0.5 * vdd
+            idx = np.nonzero((above[1:] != above[:-1]) & (t[1:] > steps[k]) & (t[1:] < windows[k][1]))[0]
+            edges += [t[i] for i in idx]
+        if not edges:
+            sys.exit(f"detector: no CODE pin moved at code {k}'s step ({1e9 * steps[k]:.2f} ns)")
+        t0 = min(edges)
+        tu, c = cycle_average(t, vdet, t0 - T_RF, b)
+        out = np.nonzero(np.abs(c - c[-1]) > SETTLE_MV * 1e-3)[0]
+        settle = max(settle, float(tu[out[-1]] - t0) if len(out) else 0.0)
+    return settle, ripple
+
+
+def kick_probe(t, vdet, clk, vdd, who):
+    """Phase 1's kick probe, two strobes at code 7 under the RF: (kick, kick_peak). kick: the largest
+    move of the one-cycle average of VDET, the node pa_comp samples, across one strobe, from just before
+    its CLK rise at pa_comp to just before the next strobe's (10 ns later); kick_peak: the largest
+    departure of that average from its level before the first strobe, within the probe."""
+    above = clk > 0.5 * vdd
+    idx = np.nonzero(~above[:-1] & above[1:] & (t[1:] > T_READ7) & (t[1:] < T1))[0]
+    if len(idx) != 2:
+        sys.exit(f"{who}: the kick probe raised CLK {len(idx)} times, not 2")
+    rises = [float(t[i]) for i in idx]
+    marks = rises + [rises[1] + T_STROBE * 1e-12]
+    if marks[-1] > T1:
+        sys.exit(f"{who}: the kick probe's last mark {1e9 * marks[-1]:.2f} ns is after phase 1")
+    tu, c = cycle_average(t, vdet, T_READ7 - T_RF, T1)
+    at = np.interp(np.array(marks) - 20e-12, tu, c)
+    kick = float(np.max(np.abs(np.diff(at))))
+    before = np.interp(rises[0] - 20e-12, tu, c)
+    inside = tu >= rises[0]
+    return kick, float(np.max(np.abs(c[inside] - before)))
+
+
 def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     """Runs the two-phase bench in WORK; returns its per-code figures and the CPU seconds."""
     (work / "det_tester.v").write_text(tester_two_phase())
@@ -508,11 +585,11 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     log, cpu_s = run_ngspice(work, "detector.sp", who)
 
     levels = {}
-    for k, l, dd, pr in re.findall(r"(?m)^LVL (\d) (\S+) (\S+) (\S+)\s*$", log):
+    for k, l, dd, pr, h in re.findall(r"(?m)^LVL (\d) (\S+) (\S+) (\S+) (\S+)\s*$", log):
         try:
-            levels[int(k)] = (float(l), float(dd), float(pr))
+            levels[int(k)] = (float(l), float(dd), float(pr), float(h))
         except ValueError:
-            sys.exit(f"{who}: phase 1 read code {k}'s levels as '{l} {dd} {pr}'")
+            sys.exit(f"{who}: phase 1 read code {k}'s levels as '{l} {dd} {pr} {h}'")
     if len(levels) != 8:
         sys.exit(f"{who}: phase 1 read {len(levels)} of 8 codes' levels")
     tracks = parse_tracks(log, who)
@@ -525,12 +602,15 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     if len(tend) != 1 or float(tend[0]) < ends[0]:
         sys.exit(f"{who}: the transient ended before the last search ({tend}, the tester's end {ends})")
 
-    t, (rfout, vdet) = read_pairs(work / "p1.txt")
+    t, (rfout, vdet, clk1, *pins) = read_pairs(work / "p1.txt", keep=True)
     t2, (cmpo, clk, pol) = read_pairs(work / "p2.txt", keep=True)
     _, windows = phase1_times()
     res = {"cpu_s": cpu_s, "saturated": 0, "offset": 0.0}
+    res["settle"], res["ripple"] = settling(t, vdet, pins, vdd)
+    res["kick"], res["kick_peak"] = kick_probe(t, vdet, clk1, vdd, who)
+    (work / "p1.txt").unlink()     # a waveform: not kept once read
     for k in range(8):
-        l, dd, pr = levels[k]
+        l, dd, pr, _ = levels[k]
         dac = [tracks[k, pol][0] for pol in (0, 1)]
         res["saturated"] += tracks[k, 0][1] + tracks[k, 1][1]
         lv = [pr + DAC_LSB * (d - DAC_MID) for d in dac]
@@ -618,6 +698,10 @@ def main():
     print(f"c_cal_db = {c_cal:.4f}")
     print(f"calibrated = {0 if args.uncalibrated else 1}")
     print(f"saturated = {res['saturated']}")
+    print(f"settle_ns = {1e9 * res['settle']:.2f}")
+    print(f"ripple_mv = {1e3 * res['ripple']:.3f}")
+    print(f"kick_mv = {1e3 * res['kick']:.3f}")
+    print(f"kick_peak_mv = {1e3 * res['kick_peak']:.2f}")
     print(f"strobes = {res['strobes']}")
     print(f"t_decide_ns = {1e9 * res['t_decide']:.3f}")
     print(f"t_read_ns = {1e9 * res['t_read']:.3f}")
