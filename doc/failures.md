@@ -486,3 +486,39 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     those at 1e-3). chgtol 1e-13 (113 s) moved the levels by up to 0.8 mV and was not taken;
     trtol 20, vntol 1e-5 and abstol 1e-10 changed nothing; a largest step of 100 to 500 ps
     in place of 50 ps saved 3 to 5 % (doc/attempts/det_cpu-5.md).
+
+## Detector settling, kick and ripple (design review H3, J3; benches/detector.py, dev/det_settle.sp)
+
+80. **pa_comp's sampling draws 5 to 32 fC from each input at each CLK edge.** What failed: no
+    node behind a passive isolation could both settle within 10 ns and move by at most 1 mV a
+    strobe. Cause: the sampling transmission gates' channel charge (16u x 0.35u each) leaves the
+    input at CLK rise and is drawn back at CLK fall; measured on pa_comp alone with ideal inputs
+    (a hand run, tt, charge from the input source across each edge): -32.3 and +27.5 fC at a
+    0.2 V common mode, -11.1 and +9.1 fC at 0.5 V, +5.0 and +3.2 fC at 0.8 V; the net over a
+    strobe is under 0.15 fC. While CLK is high the sampling capacitor is off the input, so a
+    node of 0.1 pF moves by about 0.3 V, and 1 mV a strobe needs some 30 pF on it. Open: the
+    charge must be cut in pa_comp (or its input buffered) before an isolation can meet the
+    kick row.
+81. **The peak hold settles with 4 to 7 ns at 20 to 30 uA, not the 1 to 2 ns of C n kT/q / I.**
+    What failed: settle_ns. Cause: the follower conducts only near the RF peak, in moderate to
+    strong inversion, so its average current moves with about I / 0.1 V, not I / (n kT/q); the
+    follower's Cgs also puts G's swing on the hold (50 to 100 mV peak to peak at 0.3 to 0.5 pF)
+    and lowers the trip's gain. Measured on pa_det and pa_comp alone (1 dB sine steps at RFOUT,
+    hand runs, the cycle average of the hold after the step): 10 uA and 1 pF (as committed)
+    tau about 8 to 10 ns; 20 uA and 0.3 pF with a 10 kohm, 0.2 pF isolation 8 ns; 30 uA on a
+    60 um follower and 0.3 to 0.5 pF 4 to 7 ns, and 25 to 28 ns to 1 mV of final at ss_cold
+    behind a two-pole isolation; the followers' drain DD (5 kohm, 2 pF: 10 to 22 ns) and the
+    sinks' gate NB add slow tails, cut by a 1.5 kohm RDD and 0.5 pF on NB, which left the
+    hold's own 5 to 7 ns. Not taken: see 82.
+82. **An RC isolation behind a faster hold broke the comparator's searches on the macro.**
+    What failed: a pa_det with the detector follower at 30 uA (60 um), the replica at 10 uA
+    (2 x 2.5 um), CH 0.5 pF, Vg0 = 7/16 VDD, t = 0.30, and a two-pole 3.3 kohm / 0.2 pF /
+    3.3 kohm / 50 fF isolation on each side, VDET and VREP the isolated nodes: 10 and 14 of 16
+    searches saturated at tt and ss_cold (uncalibrated err_db 2.5 and 3.0 dB), 0 at ff_hot
+    (0.93 dB). Cause: 80: with the sampling capacitor off, the isolated nodes (about 0.1 pF)
+    jumped by 0.34 to 0.53 V at each strobe, and they recover through 6.6 kohm from a hold
+    (or a replica) whose response differs, so the two inputs did not return alike before the
+    next sampling instant; the phase-1 servo's prediction then lay outside the +-64 mV search.
+    Also: the isolation delays VREP's answer to a VTH step by about 3 ns, so a 10 ns strobe
+    samples it 25 % short. Reverted to the committed pa_det (doc/attempts/det_settle-1.md,
+    det_kick-1.md, det_ripple-1.md).
