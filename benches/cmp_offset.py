@@ -4,6 +4,14 @@
 Project row cmp_offset (doc/design_review.rst, case 1; architecture.md, pa_comp budget:
 offset after cancellation <= 1 mV, mean + 3 sigma of 20 fixed-seed samples, every corner).
 
+pa_comp (cells/pa_comp.sp) samples by charge: while CLK is low its pmos pair's gates A, B are held
+at VSS and the bottom plates PA, PB of the sampling capacitors C follow the swapped inputs SA, SB.
+When CLK rises A and B are released, the sampling gates open and a short joins PA and PB at about
+the inputs' common mode, so A and B move by g (Vx - V(SA)) and g (Vx - V(SB)), g = C / (all
+capacitance on A), about 0.7: the pair and the latch see the difference at one common mode,
+whatever the input common mode is. Everything after the swap gates is inside the swap, so its
+offsets change sign with SWAP and cancel in the average of the two polarities' trips.
+
 One comparator (one mismatch draw) at three input common modes CM, the ends and the middle of
 pa_comp's input range: 0.15 V, 0.5 V and VDD - 0.3 V (pa_det's VDET and VREP span 0.16 V to
 VDD - 0.48 V). INP holds CM (pa_det's VDET side); INN = CM + x (the VREP side, which the tester

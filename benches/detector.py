@@ -62,8 +62,7 @@ it costs 25 % less CPU (116 against 154 s for phase 1 alone, tt, mismatch sample
 the eight codes' true power by -0.007 to -0.015 dB, their VDET levels and predictions by at most
 0.2 mV (0.01 dB; doc/failures.md 66).
 
-Detector-derived power: the averaged trip through the detector transfer (cells/pa_det.sp, level
-plan). The follower's gate G swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at
+Detector-derived power: the averaged trip through the detector transfer (level plan below). The follower's gate G swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at
 RFOUT); the follower holds VDET at the peak of G less its VGS and its rectification deficit, the
 replica sits at VTH less its VGS, and the comparator trips where they meet:
 
@@ -75,6 +74,17 @@ replica sits at VTH less its VGS, and the comparator trips where they meet:
 with C_cal the one calibration constant, set once at typical nominal by benches/detector_cal.py
 and read from benches/detector_cal.txt. Without that file the bench fails before it simulates;
 only the generator runs it with --uncalibrated (C_cal = 0).
+
+pa_det's level plan (architecture.md, detector; written at VDD = 1.08 V and -40 C): Vg0 = 3/8 VDD
+and t = 0.29 put the trips by hand (G_F = 0.9, D0 = 4 mV; VREP the trip less the replica's VGS) at
+  ss_cold code 0 (5.5 dBm, 0.60 V peak): tap 0.17 V, VTH 0.56 V, VREP 0.22 V, 18 mV per dB (>= 15);
+  ss_cold code 7 (13.5 dBm, 1.50 V):     tap 0.44 V, VTH 0.79 V, VREP 0.45 V;
+  ff_hot code 7 (17 dBm, 2.24 V):        tap 0.65 V, VTH 1.08 V of 1.32, VREP 0.88 V;
+inside the VTH window (0 to VDD) and pa_comp's input range (0.15 V to VDD - 0.3 V). The replica
+runs at four times the detector follower's current density, so the deficit's weak-inversion part
+and the replica's extra n kT/q ln 4 are both PTAT and cancel near A = 0.25 V at the tap. Stress:
+the follower's gate dips to Vg0 - 1.05 t Vpk, -0.19 V by hand and -0.10 V in this bench at ff_hot,
+with DD 0.27 V below VDD (RDD): its gate-drain stays under 1.45 V.
 
 The peak detector reads the positive peak of RFOUT, not its fundamental: harm_db_K =
 20 log10(peak of V(RFOUT) / amplitude of its fundamental) over code K's window is that share of
