@@ -95,7 +95,8 @@ p_det_dbm_K, vtrip_mv_K, harm_db_K, vdet_mv_K (L_k), mv_per_db (code 0 to 1, tri
 power), offset_mv (largest half difference of the two polarities' trips), cal_raw_db (P_true -
 P_det at code 7 before calibration: what the generator needs), c_cal_db, calibrated (0 under
 --uncalibrated), saturated (searches that ended at a window edge; any fails the run),
-settle_ns, ripple_mv, kick_mv, kick_peak_mv, t_decide_ns, t_read_ns, strobes (phase 2's, with the clearing one) and cpu_s (CPU seconds of the
+settle_ns, ripple_mv, kick_mv, kick_peak_mv, t_decide_ns, t_read_ns, strobes, retried (reruns
+after a numerical stop, RSHUNT) (phase 2's, with the clearing one) and cpu_s (CPU seconds of the
 simulation).
 
 Run by signoff as a command bench (cell = the leaf cells): it includes $SIGNOFF_HEADER and
@@ -139,6 +140,11 @@ W = W_CYC * T_RF
 T_READ7 = T_FIRST + W + 7 * (SETTLE + W)    # end of code 7's read window: 472 RF cycles, 196.7 ns
 PROBE = 65 * T_RF       # 27.1 ns: two strobes (CLK up 5 and 15 ns in) and a strobe period after the second
 T1 = T_READ7 + PROBE    # end of phase 1: 537 RF cycles, 223.8 ns
+RSHUNT = (1e9, 1e10, 1e8)    # rshunt of the first run and of the reruns after a numerical stop: a run that
+                             # stops at "timestep too small" (or too many iterations) in a decision reruns
+                             # whole with the next value, which moves such stops to other draws
+                             # (doc/failures.md 69); the rerun is counted in retried and its CPU in cpu_s
+NUMERIC = re.compile(r"(?i)timestep too small|too many iterations")
 HOLD = "xdut.vdet"      # the hold node that phase 2 holds: in pa_det it is VDET itself, the node pa_comp samples
 SETTLE_MV = 1.0         # settle_ns: the one-cycle average of VDET within this of its level at the dwell's end
 T_QUIET = 10e-9         # RF off to the clearing strobe of phase 2: the tank rings down, VTH moves to P_0
@@ -359,7 +365,7 @@ def code_select(prefix):
     return "(" + " + ".join(terms) + ") / ({vdd}*{vdd}*{vdd})"
 
 
-def deck_two_phase(header, netlist, includes, tmax):
+def deck_two_phase(header, netlist, includes, tmax, rshunt=RSHUNT[0]):
     _, windows = phase1_times()
     vth = f"(1 - v(ph))*v(sv) + v(ph)*(v(pred) + {DAC_LSB}*({dac_sum()} - {DAC_MID}))"
     meas, hold = [], []
@@ -385,7 +391,7 @@ RSV sv 0 1g
 * (doc/failures.md 69: 2 of 80 samples stopped without it and with 1 Tohm; all 80 ran with it
 * in the whole run of 491aefc). 1 nA a volt: by hand it moves the tap's DC by about 0.05 mV
 * (against RB and the divider) and a sampled gate of pa_comp by under 0.01 mV in a strobe.
-.options reltol=2e-3 rshunt=1e9
+.options reltol=2e-3 rshunt={rshunt:g}
 * phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
 * at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1
 VPH ph 0 0
@@ -591,8 +597,18 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     """Runs the two-phase bench in WORK; returns its per-code figures and the CPU seconds."""
     (work / "det_tester.v").write_text(tester_two_phase())
     subprocess.run(["iverilog", "-g2012", "-o", "det_tester.vvp", "det_tester.v"], cwd=work, check=True)
-    (work / "detector.sp").write_text(deck_two_phase(header, netlist, includes, tmax))
-    log, cpu_s = run_ngspice(work, "detector.sp", who)
+    cpu_s, retried = 0.0, 0
+    for rshunt in RSHUNT:
+        (work / "detector.sp").write_text(deck_two_phase(header, netlist, includes, tmax, rshunt))
+        log, cpu, bad = run_ngspice(work, "detector.sp", who, stop=False)
+        cpu_s += cpu
+        if not bad:
+            break
+        numeric = any(NUMERIC.search(line) for line in bad)
+        if not numeric or rshunt == RSHUNT[-1]:
+            sys.exit(f"{who}: ngspice failed: {bad[:3]}; see {work}/detector.log")
+        retried += 1
+        (work / f"detector_stop{retried}.log").write_text(log)
 
     levels = {}
     for k, l, dd, pr, h in re.findall(r"(?m)^LVL (\d) (\S+) (\S+) (\S+) (\S+)\s*$", log):
@@ -615,7 +631,7 @@ def two_phase(work, header, netlist, includes, vdd, tmax, who="detector"):
     t, (rfout, vdet, clk1, *pins) = read_pairs(work / "p1.txt", keep=True)
     t2, (cmpo, clk, pol) = read_pairs(work / "p2.txt", keep=True)
     _, windows = phase1_times()
-    res = {"cpu_s": cpu_s, "saturated": 0, "offset": 0.0}
+    res = {"cpu_s": cpu_s, "saturated": 0, "offset": 0.0, "retried": retried}
     res["settle"], res["ripple"] = settling(t, vdet, pins, vdd)
     res["kick"], res["kick_peak"] = kick_probe(t, vdet, clk1, vdd, who)
     (work / "p1.txt").unlink()     # a waveform: not kept once read
@@ -713,6 +729,7 @@ def main():
     print(f"kick_mv = {1e3 * res['kick']:.3f}")
     print(f"kick_peak_mv = {1e3 * res['kick_peak']:.2f}")
     print(f"strobes = {res['strobes']}")
+    print(f"retried = {res['retried']}")
     print(f"t_decide_ns = {1e9 * res['t_decide']:.3f}")
     print(f"t_read_ns = {1e9 * res['t_read']:.3f}")
     print(f"cpu_s = {res['cpu_s']:.1f}")
