@@ -12,13 +12,14 @@ the settling of the held level's code step before a search's first strobe). Caus
 is off the node: 1 mV a strobe needs some 30 pF on the node, which no 10 ns settling allows.
 
 The committed pa_det and pa_comp (VDET the hold and the sampled node), the bench's phase-1 probe
-(two strobes at code 7 under the RF): kick_mv 3.83 (ss_cold), 4.41 (ss_hot), 3.71 mV (ff_hot),
-nominal; kick_peak_mv 7.40, 8.27, 11.17 mV.
+(two strobes at code 7 under the RF): kick_mv 3.58 to 3.91 mV at ff_hot and 3.56 to 4.16 mV at
+ss_cold (20 samples), 3.81 (tt) and 4.41 mV (ss_hot) nominal; kick_peak_mv 10.95 to 11.55 and
+7.15 to 7.90 mV (20 samples), 9.92 and 8.27 mV nominal.
 
 Next: the charge has to be cut inside pa_comp (an input stage that isolates the sampling
 capacitors, or sampling from a low-impedance copy of each input) before any isolation can meet
 this row.
 
-Commands: as doc/attempts/det_settle-1.md (runs /work/runs/det/m_C and /work/runs/det/n_C); the
+Commands: as doc/attempts/det_settle-1.md (runs /work/runs/det/m_C, n_C and main_C); the
 charge per edge by hand: pa_comp with INP, INN from ideal sources at 0.2, 0.5 and 0.8 V, CLK at
 100 MHz, the integral of each source's current across each edge (tt).

@@ -13,11 +13,14 @@ dev/det_settle.sp's stimulus, 1 dB steps): to 1 mV of the final level, 20 to 23 
 28 ns (ss_cold) at VDET behind the isolation, 16 to 20 ns at the hold; the committed pa_det 28 to
 30 ns at tt.
 
-The committed pa_det (10 uA, 1 pF, no isolation) in the committed bench (20 ns after each step):
-nominal 19.70 (ss_cold), 19.49 (ss_hot), 19.21 ns (ff_hot); the 20-sample runs: README of the
-hand-back, runs /work/runs/det/main_C.
+The committed pa_det (10 uA, 1 pF, no isolation) in the committed bench (each code read 20 ns
+after its step): 20 samples, 19.13 to 19.30 ns at ff_hot and 19.56 to 19.76 ns at ss_cold; nominal
+19.54 (tt), 19.70 (ss_cold), 19.49 (ss_hot), 19.21 ns (ff_hot). The one-cycle average is still
+moving by more than 1 mV within 2 ns of the read, at every corner.
 
 Commands: `signoff sim dev/det.toml detector_uncal --corner C --samples 0 -j 1 --out
 /work/runs/det/m_C` (C = tt, ss_cold, ff_hot, on the tried cell, kept as each run's cells.spice);
 `signoff sim dev/det.toml detector --corner C --samples 0 -j 1 --out /work/runs/det/n_C`
-(C = ss_cold, ss_hot, ff_hot, committed cells).
+(C = ss_cold, ss_hot, ff_hot, committed cells); `make cal` (tt nominal, uncalibrated: settle_ns
+in build/detector_cal/spec/detector_uncal/tt/command.log); `signoff sim signoff/osapa24.toml
+detector --corner C --samples 20 -j 2 --out /work/runs/det/main_C` (C = ff_hot, ss_cold).
