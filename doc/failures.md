@@ -522,3 +522,13 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     Also: the isolation delays VREP's answer to a VTH step by about 3 ns, so a 10 ns strobe
     samples it 25 % short. Reverted to the committed pa_det (doc/attempts/det_settle-1.md,
     det_kick-1.md, det_ripple-1.md).
+83. **A sample stopped in a phase-2 decision on another seed (seed 11, ff_hot sample 12).** What
+    failed: "Too many iterations without convergence", then "Timestep too small; time =
+    4.30524e-07, timestep = 1.25e-22: trouble with node rfip", 1.8 ns after the tester's CLK
+    command of a POL = 1 strobe at code 2 (about 0.8 ns after CLK reached pa_comp), with
+    rshunt 1 Gohm (doc/failures.md 69). The node named is the RF drive's input, idle in phase 2,
+    not a pa_comp node. Cause not found. Fix, as a bench measure and not a cure: the detector
+    bench now reruns a sample whole with rshunt 10 Gohm, then 0.1 Gohm, after a numerical stop
+    (retried printed; both runs' CPU in cpu_s): that sample then ran, err_db 0.640 dB, cpu_s
+    506 s. `signoff sim signoff/osapa24.toml detector --corner ff_hot --samples 20 --seed 11 -j 2
+    --out /work/runs/det/seed11_ff_hot` (detector_stop1.log kept in the sample's folder).
