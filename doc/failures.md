@@ -531,4 +531,7 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     bench now reruns a sample whole with rshunt 10 Gohm, then 0.1 Gohm, after a numerical stop
     (retried printed; both runs' CPU in cpu_s): that sample then ran, err_db 0.640 dB, cpu_s
     506 s. `signoff sim signoff/osapa24.toml detector --corner ff_hot --samples 20 --seed 11 -j 2
-    --out /work/runs/det/seed11_ff_hot` (detector_stop1.log kept in the sample's folder).
+    --out /work/runs/det/seed11_ff_hot` (detector_stop1.log kept in the sample's folder). The
+    same on seed 12, ff_hot sample 2: "Timestep too small; time = 3.40503e-07 ... cause
+    unrecorded", 1.75 ns after a POL = 0 strobe's CLK command at code 2; rerun through, err_db
+    0.632 dB, cpu_s 538 s (`... --seed 12 -j 1 --out /work/runs/det/seed12_ff_hot`).
