@@ -534,4 +534,7 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     --out /work/runs/det/seed11_ff_hot` (detector_stop1.log kept in the sample's folder). The
     same on seed 12, ff_hot sample 2: "Timestep too small; time = 3.40503e-07 ... cause
     unrecorded", 1.75 ns after a POL = 0 strobe's CLK command at code 2; rerun through, err_db
-    0.632 dB, cpu_s 538 s (`... --seed 12 -j 1 --out /work/runs/det/seed12_ff_hot`).
+    0.632 dB, cpu_s 538 s (`... --seed 12 -j 1 --out /work/runs/det/seed12_ff_hot`). In all,
+    4 stops in 57 ff_hot samples over seeds 11 to 13 (at 340.5, 430.5, 610.5 and 780.5 ns, each
+    about 0.75 ns after CLK reached pa_comp) and none in 50 ss_cold samples; every rerun ran
+    through. Open: the stop itself.
