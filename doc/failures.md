@@ -535,6 +535,6 @@ Runs: `signoff sim dev/det.toml BENCH --corner C [--samples N]` while designing.
     same on seed 12, ff_hot sample 2: "Timestep too small; time = 3.40503e-07 ... cause
     unrecorded", 1.75 ns after a POL = 0 strobe's CLK command at code 2; rerun through, err_db
     0.632 dB, cpu_s 538 s (`... --seed 12 -j 1 --out /work/runs/det/seed12_ff_hot`). In all,
-    4 stops in 57 ff_hot samples over seeds 11 to 13 (at 340.5, 430.5, 610.5 and 780.5 ns, each
-    about 0.75 ns after CLK reached pa_comp) and none in 50 ss_cold samples; every rerun ran
-    through. Open: the stop itself.
+    4 stops in the 27 ff_hot samples that ran on seeds 11 to 13 (at 340.5, 430.5, 610.5 and
+    780.5 ns, each about 0.75 ns after CLK reached pa_comp), none in their 30 ss_cold samples
+    nor in the sign-off seed's 20 at each corner; every rerun ran through. Open: the stop itself.
