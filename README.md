@@ -8,7 +8,9 @@ hand-written SPICE for ngspice, sized from gm/ID and delay tables that the proje
 generates from the kit (`tables/`).
 
 What stands: every analog block in transistors, wired into the macro with its logic; a
-bench for every transistor row, the detector row among them; the sign-off running in CI.
+bench for every transistor row, the detector row among them; the project's own power
+measurement (`benches/power.py`, the pout bench's post script, with its tests); the
+sign-off running in CI.
 Not built yet: the sequencer, the Python model, the drawn core and the self-test. Every
 row that is not met or not built stands in `signoff/pending` with its reason and best
 figure; `make test` prints that list after the verdict.
@@ -160,7 +162,7 @@ doc/crossings.md.
 Also: `make tables` (regenerates `tables/*.csv`), `make corners` (every bench at every
 corner, nominal devices), `make mc` (the comparator's and the detector's 20 fixed-seed
 mismatch samples at every corner), `make loop` (the detector's two-phase bench against
-the tester's full search, tt and ss_cold), `make cal` (regenerates the detector's
+the tester's full search at tt; the sign-off's row det_loop runs it at ss_cold), `make cal` (regenerates the detector's
 calibration, `benches/detector_cal.txt`, at tt), `make crossings` (each block's
 shortest bench at the crossings of doc/crossings.md). `make core`, `make model`,
 `make burst` and `make selftest` stop with a message: those parts are not built yet.
@@ -174,7 +176,7 @@ shortest bench at the crossings of doc/crossings.md). `make core`, `make model`,
   (`ihp-sg13g2`).
 - Icarus Verilog 13 (`iverilog`): the detector bench's tester runs in it through
   ngspice's `d_cosim`.
-- Python 3.11 with numpy (bench scripts) and pytest (`tests/`); GNU make.
+- Python 3.11 with numpy (bench scripts, `benches/power.py`) and pytest (`tests/`); GNU make.
 
 `.ci/run` installs make (apt), numpy and pytest (pip), checks that the others are on the
 machine, and runs `make test`.
@@ -228,4 +230,5 @@ planted faults 2 of 2 caught.
 | `doc/failures.md` | each design failure met: what, cause, fix |
 | `doc/attempts/` | each recorded attempt at a missed limit or target |
 | `doc/crossings.md` | the crossings of supplies, process and passives, and what each block did there |
-| `tests/` | checks of the project's own scripts; `tests/faults/` the planted faults |
+| `benches/power.py`, `benches/rawfile.py` | the project's power measurement (pout, PAE, DC powers, harmonics, vd_on, each coil's loss from whole RF cycles) and the ngspice raw-file reader it shares with `benches/stress.py` |
+| `tests/` | checks of the project's own scripts (`test_power.py` with its cases in `tests/cases/`, `test_stress.py`); `tests/faults/` the planted faults |
