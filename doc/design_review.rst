@@ -3,7 +3,8 @@ osapa24 design review table
 
 The project's own table of the design reviews held on osapa24: the review of the plan
 (R1 to R9), the review of the first cut (F1 to F6), the review of the amended plan (G1 to
-G5) and the second review of the plan (its case 1, which F6 restates). The findings are
+G5), the review of the closed corners (H1 to H6), one reviewer on the amendments (J1 to J4)
+and the second review of the plan (its case 1, which F6 restates). The findings are
 those of the specification's review document, ``design-review.md``; each line here names
 the test or run that covers it and its result. A result names the run that made it;
 "pending" means it stands in ``signoff/pending`` with its reason and best figure.
@@ -13,6 +14,10 @@ Runs named below:
 - *whole run*: ``signoff run signoff/osapa24.toml`` through ``.ci/run`` on a clean clone
   of commit adb59a0 (2026-12-23 08:52 to 10:00 UTC; verdict SIGNOFF OPEN), schematic core,
   nominal devices unless the row takes samples.
+- *whole run of c093218*: the same through ``.ci/run`` (CI=true, empty HOME) on a clean
+  clone of commit c093218 (2026-12-24 01:26:38 to 02:27:17 UTC; verdict SIGNOFF FAIL for
+  its two planted-fault patches alone, mended in d34d4c9 and checked by hand: README,
+  results). Rows H1 to J4 cite it.
 - *sim C*: ``signoff sim signoff/osapa24.toml BENCH --corner C`` (dev configurations
   where named).
 
@@ -110,7 +115,9 @@ Runs named below:
      - One doc/ folder (this table, doc/failures.md, doc/attempts/), one dev/ folder; each
        cell file holds the design with a reason beside each device; no file names an
        issue (the before-stop check).
-     - Done in this revision; the history is in doc/failures.md.
+     - Done: each cell file and top/osapa24.sp opens with a one-line title, the reason for
+       each size beside its device; the ports are in the README, the history in
+       doc/failures.md (70 to 73 hold what the cells' headers said).
    * - F6: alternate-strobe swapping does not cancel the offset
      - POL holds one polarity for a search; the tester averages both (case 1 below);
        swap_resid with the planted fault; the sequencer's part pending.
@@ -143,6 +150,82 @@ Runs named below:
    * - G5: the extracted core would take CI past its limit
      - The merged extracted netlist comes with the drawn core.
      - Pending (signoff/pending: G5, pa_core).
+   * - H1: the output network's coils, not the switches, take most of the power
+     - pout prints each output coil's loss (the power in its series resistance, over the
+       analysed cycles) and the driver coils' total (benches/power.py: loss_<coil>_mw,
+       p_coil_out_mw, coil_out_loss_db, p_coil_drv_mw); the plan's targets stand in the
+       pending row stage_targets; project row drain_eff.
+     - Output coils' loss 2.18, 2.20, 2.16, 2.19 dB at tt, ss_cold, ss_hot, ff_hot against the plan's 1.8 dB at tt (whole run of c093218); at tt LF1 6.72, LF2 7.38, LB 7.69,
+       LD 0.60 mW, driver coils 12.8 mW. Reworks of the switch, the driver and the
+       lattice (doc/attempts/stage_targets-1.md, -2.md; doc/failures.md 74 to 77) kept no
+       variant: none held ss_hot's output and hd2 with less driver or DC power. Missed
+       (pending: stage_targets, drain_eff).
+   * - H2: the drain trap shorts the waveform's own second harmonic
+     - The plan's first choice tried: the drains' trap moved after the balun, the shunt
+       capacitance and feed coils re-tuned, then each drain tuned by its own feed coil
+       (doc/attempts/vd_on-2.md, -3.md; dev/stage_pout.sp); rows vd_on, hd2.
+     - Best turn-on 0.38 V on both drains, on a network that fails hd2 (-24.8 dBc) at 32 %
+       drain efficiency (vd_on-3); the landed network stays: vd_on 1.133 V at tt (whole
+       run of c093218). The lattice loads D1 and D2 unlike at the harmonics, so one feed coil
+       moves both turn-ons in opposite directions (doc/failures.md 76). vd_on has its three
+       recorded attempts (pending).
+   * - H3: the detector row leaves out what a tester meets
+     - The detector bench prints settle_ns, kick_mv (a two-strobe probe at code 7 under
+       the RF) and ripple_mv on det_err's own runs; project rows det_settle, det_kick,
+       det_ripple (every corner, 20 samples, every sample); det_loop at ss_cold in the
+       sign-off, tt by `make loop`.
+     - Missed (pending): settle 19.13 to 19.76 ns, kick 3.56 to 4.73 mV, ripple 21.2 to 31.3 mV over the
+       corners (whole run of c093218). pa_comp's charge sampling draws 5 to 32 fC from each
+       input at each CLK edge (doc/failures.md 80), so an isolation in pa_det alone cannot
+       hold 1 mV a strobe; the isolated, faster hold tried broke the searches and was
+       reverted (doc/failures.md 81, 82; doc/attempts/det_settle-1.md, det_kick-1.md,
+       det_ripple-1.md). det_loop 0.54 dB at ss_cold, code 0 (whole run of c093218; missed, pending); tt 0.38 dB by `make loop` (runs of 491aefc and b3c5f51, the same cells).
+   * - H4: the whole run has no room for the drawn core
+     - det_loop at ss_cold only; the README's CPU table and the whole run's time.
+     - The whole run took 1 h 0 min 39 s on 8 cores (458 CPU-minutes; run of c093218) against
+       the plan's 45 minutes (pending: ci_budget); the detector 198 to 292 (means of 20 at the four corners) s a sample against
+       150 s, since phase 1 cannot shorten while VDET settles in 19 to 20 ns (pending:
+       bench_cpu).
+   * - H5: the specification's own measurement has no tests
+     - benches/power.py, the pout bench's post script: pout, PAE, each supply's DC power,
+       hd2, hd3, vd_on and the coil losses from the last 10 whole cycles; tests in
+       tests/test_power.py with their cases in tests/cases/: a sine of known amplitude
+       and the same at twice it (+6.02 dB), the supply currents in both orders, harmonics
+       and coil losses of known level, an empty waveform, a missing vector, a missing
+       coil, less than one cycle, values that are not finite, DC power that is not
+       positive.
+     - The tests pass in the whole run of c093218 (30 passed); on the landed design the module's
+       figures equal the deck's former .control figures within 0.0075 dB (hd2, ff_hot),
+       0.004 dB (hd3), 3 mV (vd_on) at tt, ff_hot and the crossing (runs of
+       `signoff sim signoff/osapa24.toml pout` before and after the change).
+   * - H6: the detector row holds only on the draws it was run on
+     - The bench reruns a sample whole with another rshunt after a numerical stop in a
+       phase-2 decision and prints retried (benches/detector.py); det_err at ff_hot and
+       ss_cold with three further seeds (11, 12, 13).
+     - Seed 11: all 20 samples ran at ff_hot (0.724 dB, one rerun) and ss_cold (0.706 dB);
+       seed 12: 5 samples at ff_hot (0.730 dB over those, three reruns) and 8 at ss_cold
+       (0.692 dB); seed 13: 2 and 2 (0.739, 0.704 dB); seeds 12 and 13 were stopped
+       unfinished. Every stop came at ff_hot, about 0.75 ns after CLK reached pa_comp, and
+       every rerun ran through; the cause is not found (doc/failures.md 83; pending: H6).
+   * - J1: zero-voltage turn-on and the power level are tied by the drain capacitance
+     - pout prints pdc and vd_on at every corner; row pdc; the parallel-circuit form's C_T
+       budget tried with the trap after the balun (vd_on-2.md).
+     - pdc 121.7 mW at tt (met against 150; the plan's 100 mW missed, pending
+       stage_targets); vd_on 1.13, 1.07, 0.95, 1.21 V at tt, ss_cold, ss_hot, ff_hot (judged at tt; pending).
+   * - J2: a 1.2 dB coil budget is below what Q = 8 allows
+     - pout's coil-loss split (H1) against the 1.8 dB target.
+     - 2.18 dB at tt (missed, pending stage_targets); the balun's series coil carries
+       57 mA for 37 mA into the load and the feed coil on D2 92 mA of reactive current
+       (doc/failures.md 75).
+   * - J3: settling to 1 mV in 10 ns and 1 mV of ripple cannot both hold on a peak hold
+     - As H3: det_settle, det_ripple and det_kick on det_err's runs at every corner.
+     - Missed, as H3: the hold as it stands settles in 19 to 20 ns with 21 to 31 mV of
+       ripple; the two-pole isolation tried gave 12.3 to 12.6 ns and 3.5 to 4.2 mV but broke
+       the searches (doc/attempts/det_settle-1.md, det_ripple-1.md).
+   * - J4: the detector's CPU was counted from a round 100 ns
+     - The README's CPU table from the whole run's cpu_s, against 150 s a sample.
+     - 198 to 292 (means of 20 at the four corners) s a sample (run of c093218); phase 1 keeps its 20 ns dwells (pending:
+       bench_cpu, ci_budget).
    * - Second review, case 1: alternate-strobe swapping (as F6)
      - See F6 and the section below.
      - As F6.

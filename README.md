@@ -102,27 +102,35 @@ design, and the design-only bench dev/stage_top.sp varies them.
 
 Schematic (the core is not drawn yet), nominal devices unless a row takes mismatch. Every
 figure below comes from one whole sign-off run, `signoff run signoff/osapa24.toml`, through
-`.ci/run` (`make test`) on a clean clone of commit adb59a0, 2026-12-23 08:52 to 10:00 UTC, at the corner named; vd_on and drain efficiency are printed by the
-pout bench at every corner and judged at tt. The verdict of that run was SIGNOFF OPEN: what is
-not met stands in `signoff/pending`, and doc/design_review.rst says which review finding
-each row covers.
+`.ci/run` (`make test`, CI=true, empty HOME) on a clean clone of commit c093218,
+2026-12-24 01:26:38 to 02:27:17 UTC, at the corner named; pout's figures come from the
+project's power measurement, `benches/power.py`. vd_on and drain efficiency are printed at
+every corner and judged at tt. The verdict of that run was SIGNOFF FAIL, for its planted
+faults alone: the patch no_bank_bias no longer applied to the re-commented pa_core.sp, and
+defeat_swap.patch had lost its first lines saying it is a deliberate test bug; every spec
+item that failed was on the pending list. Both patches are mended in d34d4c9 and checked by
+hand (below); the whole run was not repeated. doc/design_review.rst says which review
+finding each row covers.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | pout (dBm) | >= 13 | 15.36 | 14.85 | 13.20 | 15.70 | met (plan: 13.8; ss_hot short, pending stage_targets) |
 | pae (%) | >= 22 | 27.5 | 29.6 | 24.6 | 25.4 | met (plan: 25; ss_hot short) |
-| pdc (mW, tt) | <= 150 | 121.7 | - | - | - | met (plan: 100; pending stage_targets) |
+| pdc (mW, tt) | <= 150 | 121.7 | (100.1) | (81.4) | (142.7) | met (plan: 100; pending stage_targets) |
 | wake (ns) | <= 200 | 35.0 | 63.3 | 107.9 | 24.2 | met |
 | ipd (uA, ff_hot) | <= 2 | - | - | - | 0.95 | met |
 | vds_peak (V, at 0.95 V) | <= 3.7 | 2.00 | 1.88 | 1.67 | 2.09 | met |
-| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.46 | 0.71 | 0.58 | 0.77 | met (runs of 491aefc and b3c5f51, rshunt 1 Gohm: all 80 samples ran; the other figures of this table come from adb59a0) |
+| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.46 | 0.73 | 0.58 | 0.77 | met (all 80 samples ran; one tt sample rerun, H6) |
 | hd3 (dBc, stretch) | <= -35 | -24.1 | -25.2 | -32.1 | -23.3 | missed (stretch) |
 | pae_typical (%, stretch) | >= 35 | 27.5 | - | - | - | missed (stretch) |
 | model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
 | project: hd2 (dBc) | <= -30 | -33.1 | -30.5 | -31.7 | -31.2 | met |
-| project: vd_on (V, tt) | <= 0.3 | 1.13 | (1.07) | (0.95) | (1.21) | missed (pending) |
+| project: vd_on (V, tt) | <= 0.3 | 1.13 | (1.07) | (0.95) | (1.21) | missed (pending; three attempts) |
 | project: drain_eff (%, tt) | >= 55 | 41.2 | (41.9) | (35.6) | (40.0) | missed (pending) |
+| project: output coils' loss (dB; plan, not a row) | <= 1.8 at tt | 2.18 | 2.20 | 2.16 | 2.19 | over (pending stage_targets) |
+| project: output coils' power (mW: LF1 + LF2 + LB + LD) | - | 22.4 (6.72 + 7.38 + 7.69 + 0.60) | 20.1 | 13.5 | 24.4 | - |
 | project: driver power (mW; plan, not a row) | <= 20 at tt | 36.6 | 26.4 | 21.5 | 47.0 | over (pending stage_targets) |
+| project: driver coils' power (mW) | - | 12.8 | 9.7 | 7.2 | 14.7 | - |
 | project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.64 | 2.38 | 2.21 | 2.87 | met |
 | project: lv_stress (V, at 0.95 V) | <= 1.45 | 1.37 | 1.30 | 1.24 | 1.448 | met |
 | project: duty_low, duty_high (%, at 0.95 V) | 45 to 55 | 50.0-54.2 | 52.1-54.2 | 50.0-52.1 | 52.1-54.2 | met |
@@ -132,18 +140,38 @@ each row covers.
 | project: code_range (dB, at 0.95 V) | 6 to 8 | 6.59 | 6.29 | 7.84 | 6.52 | met |
 | project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.053 | 0.325 | 0.314 | 0.124 | met |
 | project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0 | 0.063 | 0.063 | 0 | met |
-| project: det_loop (dB, nominal) | <= 0.1 | 0.38 (code 0) | 0.54 (code 0) | - | - | missed (pending; runs of 491aefc and b3c5f51) |
+| project: det_settle (ns, every sample of 20) | <= 10 | 19.48-19.63 | 19.56-19.76 | 19.43-19.58 | 19.13-19.30 | missed (pending) |
+| project: det_kick (mV, every sample of 20) | <= 1 | 3.57-4.09 | 3.56-4.16 | 4.08-4.73 | 3.58-3.91 | missed (pending) |
+| project: det_ripple (mV, every sample of 20) | <= 1 | 26.5-27.3 | 22.5-23.4 | 21.2-22.1 | 30.3-31.3 | missed (pending) |
+| project: det_loop (dB, nominal, ss_cold) | <= 0.1 | (0.38, code 0: runs of 491aefc and b3c5f51; `make loop`) | 0.54 (code 0; parts 0.54, 0.38, 0.11) | - | - | missed (pending) |
 | project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 
-Figures in brackets are printed at that corner but judged only at tt. The whole run of b3c5f51 (the same cells; det_loop's search in three runs) gave every figure of this table as printed here. det_err's figures are from the
-run of 491aefc (all 80 samples): the mean plus 3 times the sample standard deviation of each
-corner's err_db, computed from the samples' command.log files; the per-code means below
-are from the run of adb59a0. The planted faults:
-no_bank_bias fails bank_off (-0.35 to -0.57 V) and defeat_swap fails swap_resid (16.7 to 16.9 mV) at the four corners in that run (its faults check: 2 of 2 caught).
+Figures in brackets are printed at that corner but not judged there. det_err's figures are
+the mean plus 3 times the sample standard deviation of each corner's err_db, computed from
+the samples' logs of that run. The output coils' loss is 10 log10((P_out + P_coils)/P_out)
+with P_coils the power in the series resistance of LF1, LF2, LB and LD (benches/power.py).
+The cells are those of the run of b3c5f51 (the output stage, driver, detector and
+comparator were re-commented, not changed), and every figure that both runs print agrees.
 
-det_err per code (mean over the 20 samples of P_det - P_true, dB, codes 0 to 7):
+Planted faults, checked by hand on d34d4c9 (each patch applied to a copy, its row's bench
+at the four corners with `signoff sim`): no_bank_bias gives bank_off -0.46, -0.57, -0.48 and -0.35 V at tt, ss_cold, ss_hot and
+ff_hot against the row's -0.2 V (`signoff sim signoff/osapa24.toml pout --corner
+tt,ss_cold,ss_hot,ff_hot` on the patched copy), and defeat_swap gives swap_resid 16.72,
+16.66, 16.72 and 16.91 mV against 0.25 mV (cmp_swap likewise): both caught. The
+sign-off's own faults check on them has not run since the mend.
+
+Further mismatch seeds (design review H6), `signoff sim signoff/osapa24.toml detector
+--corner C --samples 20 --seed S` on the same cells, figure from the samples that ran:
+seed 11 ran 20 of 20 at ff_hot (0.724 dB, one sample rerun) and 20 of 20 at ss_cold
+(0.706 dB); seed 12 ran 5 at ff_hot (0.730 dB, three reruns) and 8 at ss_cold (0.692 dB);
+seed 13 ran 2 and 2 (0.739 and 0.704 dB). Seeds 12 and 13 were stopped unfinished for time,
+so their figures stand on few samples. Each stop was numerical, in a phase-2 decision at
+ff_hot; the bench reran the sample whole with another rshunt and every rerun ran through
+(doc/failures.md 83; the cause is open, pending H6).
+
+det_err per code in the run of adb59a0 (mean over the samples of P_det - P_true, dB, codes 0 to 7; the detector's cells are the same, its calibration unchanged):
 tt -0.22 -0.24 -0.25 -0.24 -0.20 -0.14 -0.05 -0.00; ss_cold -0.28 -0.22 -0.14 -0.06
 +0.21 +0.36 +0.51 +0.63; ss_hot -0.06 -0.14 -0.22 -0.29 -0.27 -0.20 -0.07 +0.02; ff_hot -0.41
 -0.41 -0.47 -0.51 -0.55 -0.54 -0.58 -0.61 (19 samples at ss_cold and ff_hot).
@@ -185,9 +213,9 @@ machine, and runs `make test`.
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
 thread a run). The detector, detector_loop, cmp_offset and cmp_swap figures are the
-benches' own `cpu_s` in the whole run of b3c5f51 below; pout, wake, pdown and vpeak are the user CPU
-seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_hot, vpeak at
-0.95 V), run earlier while other simulations shared the machine.
+benches' own `cpu_s` in the whole run of c093218 below; pout, wake, pdown and vpeak are the
+user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at
+ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine.
 
 | bench | corner | CPU s | plan (architecture.md, CI budget) |
 |---|---|---|---|
@@ -195,26 +223,23 @@ seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at ff_ho
 | wake | tt | 126 | <= 60 (over: doc/attempts/wake_cpu-1.md) |
 | pdown | ff_hot | 59 | - |
 | vpeak | tt, 0.95 V, with the enable edge | 182 | <= 240 |
-| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 210 / 201 / 167 / 218 | <= 180 (over at tt, ss_cold and ff_hot: doc/attempts/det_cpu-6.md to -8.md) |
-| detector_loop | tt / ss_cold, nominal, parts 0, 1, 2 (codes 0-2; 3-5 and 6-7 after a lead-in) | 764, 1015, 862 / 840, 1042, 859 (two-phase 204 to 226 of each) | <= 900 (part 1 over) |
-| cmp_offset | one sample, mean of 20 at each corner | 36 to 40 (means at the four corners) | - |
-| cmp_swap | tt | 22.9 | - |
+| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 292 / 266 / 198 / 213 (tt holds one sample rerun, 528 s) | <= 150 (over: pending bench_cpu) |
+| detector_loop | ss_cold, nominal, parts 0, 1, 2 (codes 0-2; 3-5 and 6-7 after a lead-in) | 820, 1017, 872 | <= 900 (part 1 over) |
+| cmp_offset | one sample, mean of 20 at each corner | 33.4 / 35.7 / 33.7 / 41.4 | - |
+| cmp_swap | tt / ss_cold / ss_hot / ff_hot | 26.7 / 30.4 / 30.4 / 24.5 | - |
 
-The last whole run (`.ci/run` on a clean clone of b3c5f51: installs, unit tests, `signoff
-run` with its planted faults, the pending list; 2026-12-23 17:03 to 18:00 UTC, nothing
-else running) took 56 min 40 s of wall time on 8 cores and 444 minutes (26,640 s) of user
-CPU, within the plan's 60 minutes, SIGNOFF OPEN. The sign-off starts the benches of the
-locked rows first (pout, wake, pdown, vpeak, the 80 detector samples: 17:03 to 17:38),
-then the project's rows in the order of their [[spec]] entries, det_loop first: its six
-runs (the tester's full search split in three a corner, benches/detector_loop.py) ran side
-by side from 17:38 to 17:59 with the other rows' runs, and the planted faults last (63 s).
-Before the split, det_loop was one run a corner of about 25 minutes after the locked rows'
-36, and the whole run took 1 h 2 min 26 s (run of 491aefc) and 1 h 7 min 45 s (run of
-adb59a0; doc/attempts/ci_budget-1.md). The run of b3c5f51 before this one (15:31 to 16:42
-UTC) took 1 h 10 min 21 s while a design-only diagnosis ran two ngspice processes beside
-it; its figures were the same. The run of e0ddee1 (the same benches; 2026-12-23 18:10 to
-19:08 UTC, nothing else running) took 57 min 35 s and 451 CPU-minutes, SIGNOFF OPEN, the
-planted faults 2 of 2 caught.
+The last whole run (`.ci/run` on a clean clone of c093218 with CI=true and an empty HOME:
+installs, unit tests (30 passed), `signoff run` with its planted faults, the pending list;
+2026-12-24 01:26:38 to 02:27:17 UTC, nothing else running) took 1 h 0 min 39 s of wall time
+on 8 cores and 458 minutes (27,501 s) of user CPU, against the plan's 45 minutes before the
+core is drawn (pending: ci_budget). The sign-off ran the locked rows' benches first; the
+last detector sample ended about 02:13, 47 minutes in (80 samples, about 323 CPU-minutes:
+the detector's phase 1 keeps its 20 ns dwells while VDET settles in 19 to 20 ns, and the
+kick probe adds 27 ns); then det_loop's three runs at ss_cold (its tt runs left the
+sign-off) with the comparator's 80 samples beside them, until 02:27. The planted faults
+did not run (above). The run of b3c5f51 with det_loop at two corners took 56 min 40 s and
+444 CPU-minutes; the detector's samples there cost 167 to 218 s on average, here 198 to 292 s, with the
+kick probe's 27 ns and one rerun at tt.
 ## Files
 
 | path | what |
