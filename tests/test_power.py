@@ -313,15 +313,3 @@ def test_coil_loss_vector_is_v2_over_r():
     assert np.max(np.abs(p - v * v / rdc)) <= 1e-9 * np.max(v * v / rdc)
     assert np.mean(p) > 1e-4                               # a real loss, not zeros
 
-
-if __name__ == "__main__":
-    failed = 0
-    for name, fn in list(globals().items()):
-        if name.startswith("test_") and callable(fn):
-            try:
-                fn()
-                print(f"ok   {name}")
-            except Exception as e:                     # report every test, then fail
-                failed += 1
-                print(f"FAIL {name}: {e}")
-    sys.exit(1 if failed else 0)
