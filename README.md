@@ -153,7 +153,11 @@ the mean plus 3 times the sample standard deviation of each corner's err_db, com
 the samples' logs of that run. The output coils' loss is 10 log10((P_out + P_coils)/P_out)
 with P_coils the power in the series resistance of LF1, LF2, LB and LD (benches/power.py).
 The cells are those of the run of b3c5f51 (the output stage, driver, detector and
-comparator were re-commented, not changed), and every figure that both runs print agrees.
+comparator were re-commented, not changed), and every figure that both runs print agrees but det_err at ss_cold (0.73 dB here, 0.71 dB
+there; the detector bench gained its kick probe and rerun in between). det_settle is
+measured against VDET's level at the end of each 20 ns dwell, so a figure near 19.5 ns says
+that VDET did not settle within the dwell: the true settling is longer (dev/det_settle.sp at
+tt: 4 mV short of final 20 ns after a 1 dB step, doc/attempts/det_settle-1.md).
 
 Planted faults, checked by hand on d34d4c9 (each patch applied to a copy, its row's bench
 at the four corners with `signoff sim`): no_bank_bias gives bank_off -0.46, -0.57, -0.48 and -0.35 V at tt, ss_cold, ss_hot and
