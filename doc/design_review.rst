@@ -174,7 +174,8 @@ Runs named below:
        the RF) and ripple_mv on det_err's own runs; project rows det_settle, det_kick,
        det_ripple (every corner, 20 samples, every sample); det_loop at ss_cold in the
        sign-off, tt by `make loop`.
-     - Missed (pending): settle 19.13 to 19.76 ns, kick 3.56 to 4.73 mV, ripple 21.2 to 31.3 mV over the
+     - Missed (pending): settle 19.13 to 19.76 ns (a lower bound: the reference is the
+       20 ns dwell's end), kick 3.56 to 4.73 mV, ripple 21.2 to 31.3 mV over the
        corners (whole run of c093218). pa_comp's charge sampling draws 5 to 32 fC from each
        input at each CLK edge (doc/failures.md 80), so an isolation in pa_det alone cannot
        hold 1 mV a strobe; the isolated, faster hold tried broke the searches and was
