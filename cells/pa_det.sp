@@ -1,64 +1,54 @@
-* pa_det: osapa24's test-mode detector, an AC-coupled source-follower peak hold on a tap of RFOUT and a matched replica follower on VTH
+* pa_det: osapa24's test-mode detector, an AC-coupled source-follower peak hold on a tap of RFOUT behind a two-pole RC (VDET), and a matched replica follower on VTH (VREP)
 .subckt pa_det VDD VSS TM VBN RFOUT VTH VDET VREP
 
 * TMB drives gates only: minimum devices; nmos at l=0.13u for the least off leakage at TM = 0 (tables/sg13_lv_nmos_switch.csv, ff_hot: 2287 pA/um, 1.1 nA)
 XMIP TMB TM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* C1 175 fF: series load on RFOUT about 120 fF with C2, 11x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT, so its parasitic is not on G
-XC1 G RFOUT cap_cmim w=10.8u l=10.8u
-* C2 330 fF: with the 40 um follower's gate and RB the tap ratio t is 0.29 (dev/det_transfer.sp): 18 mV per dB at ss_cold code 0; MIM corners move t by 1.2%
-XC2 G VSS cap_cmim w=14.8u l=14.8u
+* C1 190 fF: with the 400 um follower's gate (about 0.42 pF) as the tap's lower arm, t = 0.31 (dev/det_transfer.sp), 16 mV per dB at ss_cold code 0; series load on RFOUT about 130 fF, 10x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT
+XC1 G RFOUT cap_cmim w=11.3u l=11.3u
 
-* divider switch w=8u l=0.5u: 0.93 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 0.4% of the divider; 2.3 nA off at ff_hot (29 nA at l=0.13u)
+* divider switch w=8u l=0.5u: 0.93 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 0.3% of the divider; 2.3 nA off at ff_hot (29 nA at l=0.13u)
 XSWD DT TMB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-* Vg0 = 3/8 VDD: rppd w=1u in 8 units of l=115u, 5 above and 3 below (simulated as two), 237 kohm, 5 uA at 1.2 V; ratio mismatch 0.1% (0.3 mV); 3/8 puts code 0 at ss_cold near pa_comp's lowest input
-XRDT DT VB VSS rppd w=1u l=575u
-XRDB VB VSS VSS rppd w=1u l=345u
-* RB 50 kohm (rhigh, 3.24 kohm/um + 0.3 kohm): 400x the tap's reactance at 2.4 GHz, 0.3% load on the tap
-XRB VB G VSS rhigh w=0.5u l=15.3u
+* Vg0 = 3/8 VDD: rppd w=1u, 899u above 539u (3/8), 374 kohm, 3.2 uA at 1.2 V (3.9 uA at ff_hot, where pa_det's 50 uA is tightest); Thevenin 88 kohm at VB
+XRDT DT VB VSS rppd w=1u l=899u
+XRDB VB VSS VSS rppd w=1u l=539u
+* CVB 10 pF: G's RF current and the charge that G's nonlinear load (the follower's gate) moves at an RF or code change land here, not on the divider: VB moves 0.15 mV at a 1 dB step and 3 mV at RF turn-on at 1.8 V peak, and relaxes with 88 kohm x 10 pF (0.9 us)
+XCVB VB VSS cap_cmim w=81.6u l=81.6u
+* RB 1 kohm (rppd w=0.5u, 514 ohm/um): G's DC follows VB with 1 kohm x 0.6 pF = 0.6 ns after a step; 9x the tap's reactance at 2.4 GHz (t falls 0.6%, calibrated)
+XRB VB G VSS rppd w=0.5u l=1.95u
 
-* sink gate NB = VBN at TM = 1, VSS at TM = 0; NB carries no DC: minimum devices
-XPNB VBN TM NB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* sink gate NB = VBN at TM = 1, VSS at TM = 0; w=2u pass and CNB 2 pF hold NB against the hold's ripple through the sinks' Cgd (NB stays within 0.2 mV at a step, ss_cold)
+XPNB VBN TM NB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCNB NB VSS cap_cmim w=36.5u l=36.5u
 
-* followers' drain: switch w=4u l=0.5u, 1.9 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv), 74 mV at 40 uA
-XSWF DS TMB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-* RDD 5 kohm: DD sits 0.27 V below VDD at 40 uA, so the follower's gate-drain stays under 1.45 V at ff_hot code 7 (G down to -0.10 V in the detector bench)
-XRDD DS DD VSS rhigh w=0.5u l=1.45u
-* CDD 1 pF (two 0.5 pF units): feeds the follower's peak current; one node for both followers, so DD's droop moves both alike
-XCDD DD VSS cap_cmim w=18.3u l=18.3u
-XCDR DD VSS cap_cmim w=18.3u l=18.3u
+* followers' drain: switch w=24u l=0.5u, 0.31 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 14 mV at 44 uA: DD recovers from a step within 0.5 ns, so the follower's DIBL puts no tail on the hold; the follower's gate-drain stays at most 1.31 V at ff_hot code 7 (dev/det_levels.sp)
+XSWF DD TMB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=8
+* CDD 1 pF: feeds the follower's peak current (13 fC a cycle); one node for both followers, so DD's droop moves both alike
+XCDD DD VSS cap_cmim w=25.8u l=25.8u
 * DD to VSS at TM = 0: no voltage across the followers while G swings
 XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* detector follower w=40u l=1u at 10 uA: 0.25 uA/um, weak inversion, gm/ID 28 (tables/sg13_lv_nmos.csv, tt, L=1), so the deficit follows kT/q; Vt sigma 3.9/sqrt(40) = 0.62 mV
-XMF DD G VDET VSS sg13_lv_nmos w=40u l=1u ng=4
-* CH 1 pF: the hold, ten times pa_comp's sampling capacitor; droop 10 mV/ns at 10 uA
-XCH VDET VSS cap_cmim w=25.8u l=25.8u
-* detector sink 10 uA: 4 copies of pa_bias's diode (w=2u l=1u), 2 branches of 2 in series, each its own mismatch draw
-XMS1 VDET NB S1 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS2 S1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS3 VDET NB S3 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS4 S3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* detector follower w=400u l=0.5u at 30 uA: 0.075 uA/um, weak inversion even at the RF peak (tables/sg13_lv_nmos.csv, tt, L=0.5, VGS 0.2: 0.1022 uA/um, gm/ID 29.55), so the hold answers fast; Vt sigma 3.9/sqrt(400 x 0.5) = 0.28 mV
+XMF DD G H VSS sg13_lv_nmos w=400u l=0.5u ng=40
+* CH 0.6 pF: the hold; the follower's Cgs puts G's swing on it, 0.2 V peak to peak at 1.8 V peak, for the RC to take
+XCH H VSS cap_cmim w=20u l=20u
+* detector sink 30 uA: three copies of pa_bias's diode (w=2u l=1u at 10 uA), each its own mismatch draw; a wider single device runs 12% above its ratio
+XMS1 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS2 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS3 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* replica follower: three 10u copies at 30 uA, four times the detector's density, so the deficits' PTAT parts cancel; 30 uA so VREP recovers pa_comp's kick between strobes; Vt sigma 0.71 mV
-XMR DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
-XMRB DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
-XMRC DD VTH VREP VSS sg13_lv_nmos w=10u l=1u ng=1
-* CR 100 fF: takes pa_comp's kick on VREP and still slews 300 mV/ns when VTH steps down
-XCR VREP VSS cap_cmim w=8.2u l=8.2u
-* replica sink 30 uA: 6 branches of 2 series diode copies
-XMR1 VREP NB R1 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR2 R1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR3 VREP NB R3 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR4 R3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR5 VREP NB R5 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR6 R5 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR7 VREP NB R7 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR8 R7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR9 VREP NB R9 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR10 R9 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR11 VREP NB R11 VSS sg13_lv_nmos w=2u l=1u ng=1
-XMR12 R11 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* isolation, pole 1: 4 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.2 ns
+XRI1 H N1 VSS rppd w=1u l=15.38u
+XCI1 N1 VSS cap_cmim w=14.14u l=14.14u
+* isolation, pole 2: 17 kohm into 15 fF and pa_comp's 50 fF pin, 1.1 ns; with pole 1, 1/200 of the hold's ripple at 2.4 GHz (1 mV at ff_hot, 1.8 V peak)
+XRI2 N1 VDET VSS rppd w=1u l=65.38u
+XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
+
+* replica follower: two 16u copies (32 um) at l=0.5u, 10 uA, 0.31 uA/um, 4.2 times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(32 x 0.5) = 0.98 mV, 1.01 mV against the follower
+XMR DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
+XMRB DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
+* replica sink 10 uA: a copy of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) within 0.2 mV 4 ns after a 64 mV VTH step
+XMRS VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends pa_det

@@ -632,3 +632,58 @@ to 73.
     4 stops in the 27 ff_hot samples that ran on seeds 11 to 13 (at 340.5, 430.5, 610.5 and
     780.5 ns, each about 0.75 ns after CLK reached pa_comp), none in their 30 ss_cold samples
     nor in the sign-off seed's 20 at each corner; every rerun ran through. Open: the stop itself.
+
+## Detector hold and isolation (pa_det; dev/det.toml)
+
+pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V peak, pa_comp's pins as
+50 fF), hand runs at the corners named, unless a command is given.
+
+91. **G's DC crept for 25 to 50 ns after a step.** What failed: after a 1 dB step at 1.8 V peak the
+    one-cycle average of the follower's gate G rose 2 to 5 mV and fell back with RB x tap (50 kohm,
+    0.5 pF) and the divider (55 kohm), holding the hold 1 to 2.4 mV above its level 40 ns after the
+    step from 15 to 20 ns (tt). Cause: G's load, the follower's gate, is a nonlinear capacitance:
+    when the swing or the hold moves, the charge at G for the same average voltage changes, and the
+    difference flows through RB into VB and the divider. It is not DC gate current (under 1 nA from
+    G = -0.2 to 1.1 V, and 2 to 10 nA averaged with G driven by an ideal sine), nor numerical (the
+    same at reltol 1e-4 and a 1 ps step); it goes away with the follower's gate tied off, and grows
+    with the follower's size. Fix: RB 1 kohm and 10 pF on VB: G follows VB within 1 ns and the
+    charge lands on CVB (0.15 mV at a 1 dB step, 3 mV at RF turn-on at 1.8 V peak, relaxing with
+    0.9 us).
+92. **The hold was three times slower than C x V0 / I.** What failed: with CH 0.3 pF and 22.5 uA on
+    a 100 um, l=1u follower the hold settled with 2.5 ns, and 0.1 pF was hardly faster. Cause: a
+    1 uA step of the sink gave V0 = 61 mV and an effective 0.9 pF against 0.58 pF drawn: the
+    follower's own Cgs (it conducts near the RF peak in moderate inversion) and the RC's capacitors
+    are part of the hold. Fix: the follower at l=0.5u, w=400u, in weak inversion at the peak: the
+    hold within 1 mV about 4 ns after the step at ss_cold. Tried: l=2u and 4u (strong inversion at
+    the peak, 14 to 21 ns, VDET 0.13 V at 0.7 V peak).
+93. **The sinks' gate NB held VDET low for 10 ns at ss_cold.** What failed: NB rose 1.4 mV at a step
+    and fell with about 10 ns; settle 19.5 ns at ss_cold. Cause: the hold's ripple (0.2 to 0.3 V)
+    reaches NB through the sinks' Cgd and is rectified at pa_bias's diode behind a 0.5 um pass.
+    Fix: a w=2u pass and 2 pF on NB: NB within 0.2 mV, settle 14.6 ns at ss_cold on that cell, and
+    VREP's error 4 ns after a 64 mV VTH step from 0.61 mV to under 0.03 mV.
+94. **The followers' drain DD put a 5 ns tail on the hold.** What failed: DD dipped 15 to 18 mV at a
+    step behind 1 kohm and the switch and recovered with about 5 ns (the follower's current stays
+    high while the hold catches up); at l=0.5u the follower's DIBL carries it to the hold. Fix: no
+    RDD, a 24 um switch: ss_hot 14.0 to 12.8 ns on that cell; the follower's gate-drain is at most
+    1.33 V at ff_hot code 7 (`signoff sim dev/det.toml det_levels --corner ff_hot`).
+95. **A single wide sink ran 12% above its ratio.** What failed: pa_det took 59.3 uA in test mode
+    at ff_hot (det_levels' idd_ua) against 50. Cause: w=6.6u and 2.11u sinks against pa_bias's
+    w=2u diode (narrow-width effect). Fix: unit copies of the diode (3 for the detector, 1 for the
+    replica) and the divider at 3.2 uA: 48.6 uA at ff_hot, 43.7 uA at ss_cold.
+96. **Too few mV per dB at ss_cold code 0.** What failed: 13.7 mV/dB (det_levels, ss_cold) with the
+    tap at 0.28. Cause: the hold's ripple under the follower's Cgs lowers G_F from 0.90 to 0.68 to
+    0.75. Fix: the follower's gate as the tap's lower arm and C1 190 fF alone: 16.3 mV/dB.
+97. **Settling within 7 ns and 0.7 mV of ripple at once: not met (open).** What fails: settle_ns
+    12.2 (tt), 13.6 (ss_cold), 15.0 (ss_hot), 10.9 ns (ff_hot) against 7; ripple_mv 0.67, 0.50,
+    0.47, 0.94 mV against 0.7 (`signoff sim dev/det.toml det_settle --corner C --out
+    /work/runs/det/settle_final_C`). Cause: the follower's Cgs puts G's swing on the hold (0.2 V
+    peak to peak at 1.8 V peak with 0.6 pF), so the RC must take about 1/200 at 2.4 GHz, and two
+    real poles that do so need about 5 ns to bring a 45 mV step within 1 mV; the RC's corner spread
+    (rppd and MIM, 1.5 times from ss to ff) puts the settling at ss_hot and the ripple at ff_hot.
+    Sweeps of CH, the two R and the first C (ss_cold, ss_hot, ff_hot): worst settle against worst
+    ripple 11.2 ns / 2.2 mV, 12.8 / 1.05, 13.0 / 0.98, 14.3 / 1.13 mV; never both. Tried: rsil
+    resistors (+3100 ppm/K) balanced ss_cold against ff_hot but left ss_hot at 15 ns for 1 mV; a
+    third RC section gave 9.1 ns at 1.0 mV against 10.2 ns with two; a 100 um, l=1u follower at
+    27 uA, 10 to 12.5 ns at 1 to 2 mV at tt only. Open: it needs less Cgs per microampere in the
+    follower (its area is set with the replica's by the 1 mV mismatch, the replica's current by
+    the 4x density) or more than 50 uA.
