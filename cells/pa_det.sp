@@ -5,7 +5,7 @@
 XMIP TMB TM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* C1 190 fF: with the 400 um follower's gate (about 0.42 pF) as the tap's lower arm, t = 0.31 (dev/det_transfer.sp), 16 mV per dB at ss_cold code 0; series load on RFOUT about 130 fF, 10x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT
+* C1 190 fF: with the 400 um follower's gate (about 0.42 pF) as the tap's lower arm, t = 0.285 (dev/det_transfer.sp), 16.3 mV per dB at ss_cold code 0 (dev/det_levels.sp); series load on RFOUT about 130 fF, 10x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT
 XC1 G RFOUT cap_cmim w=11.3u l=11.3u
 
 * divider switch w=8u l=0.5u: 0.93 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 0.3% of the divider; 2.3 nA off at ff_hot (29 nA at l=0.13u)
@@ -13,7 +13,7 @@ XSWD DT TMB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * Vg0 = 3/8 VDD: rppd w=1u, 899u above 539u (3/8), 374 kohm, 3.2 uA at 1.2 V (3.9 uA at ff_hot, where pa_det's 50 uA is tightest); Thevenin 88 kohm at VB
 XRDT DT VB VSS rppd w=1u l=899u
 XRDB VB VSS VSS rppd w=1u l=539u
-* CVB 10 pF: G's RF current and the charge that G's nonlinear load (the follower's gate) moves at an RF or code change land here, not on the divider: VB moves 0.15 mV at a 1 dB step and 3 mV at RF turn-on at 1.8 V peak, and relaxes with 88 kohm x 10 pF (0.9 us)
+* CVB 10 pF: G's RF current and the charge that G's nonlinear load (the follower's gate) moves at an RF or code change land here, not on the divider: VB moves 0.15 mV at a 1 dB step at 1.8 V peak and relaxes with 88 kohm x 10 pF (0.9 us)
 XCVB VB VSS cap_cmim w=81.6u l=81.6u
 * RB 1 kohm (rppd w=0.5u, 514 ohm/um): G's DC follows VB with 1 kohm x 0.6 pF = 0.6 ns after a step; 9x the tap's reactance at 2.4 GHz (t falls 0.6%, calibrated)
 XRB VB G VSS rppd w=0.5u l=1.95u
@@ -23,7 +23,7 @@ XPNB VBN TM NB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCNB NB VSS cap_cmim w=36.5u l=36.5u
 
-* followers' drain: switch w=24u l=0.5u, 0.31 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 14 mV at 44 uA: DD recovers from a step within 0.5 ns, so the follower's DIBL puts no tail on the hold; the follower's gate-drain stays at most 1.31 V at ff_hot code 7 (dev/det_levels.sp)
+* followers' drain: switch w=24u l=0.5u, 0.31 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 12 mV at 40 uA: DD recovers from a step within 0.5 ns, so the follower's DIBL puts no tail on the hold; the follower's gate-drain stays at most 1.33 V at ff_hot code 7 (dev/det_levels.sp)
 XSWF DD TMB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=8
 * CDD 1 pF: feeds the follower's peak current (13 fC a cycle); one node for both followers, so DD's droop moves both alike
 XCDD DD VSS cap_cmim w=25.8u l=25.8u
@@ -42,13 +42,13 @@ XMS3 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * isolation, pole 1: 4 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.2 ns
 XRI1 H N1 VSS rppd w=1u l=15.38u
 XCI1 N1 VSS cap_cmim w=14.14u l=14.14u
-* isolation, pole 2: 17 kohm into 15 fF and pa_comp's 50 fF pin, 1.1 ns; with pole 1, 1/200 of the hold's ripple at 2.4 GHz (1 mV at ff_hot, 1.8 V peak)
+* isolation, pole 2: 17 kohm into 15 fF and pa_comp's 50 fF pin, 1.1 ns; with pole 1, 1/200 of the hold's ripple at 2.4 GHz (0.94 mV at ff_hot, 1.8 V peak)
 XRI2 N1 VDET VSS rppd w=1u l=65.38u
 XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
 
 * replica follower: two 16u copies (32 um) at l=0.5u, 10 uA, 0.31 uA/um, 4.2 times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(32 x 0.5) = 0.98 mV, 1.01 mV against the follower
 XMR DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
 XMRB DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
-* replica sink 10 uA: a copy of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) within 0.2 mV 4 ns after a 64 mV VTH step
+* replica sink 10 uA: a copy of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
 XMRS VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends pa_det

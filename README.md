@@ -86,7 +86,7 @@ The leaf cells (`cells/`), in the order of their `.subckt` lines:
 | | VBN | bias from pa_bias (0 V at EN = 0) |
 | | RFOUT | the macro's output (the capacitive tap's input) |
 | | VTH | tester level, the replica follower's gate |
-| | VDET, VREP | detector output (hold capacitor) and replica output, pa_comp's inputs |
+| | VDET, VREP | detector output (the hold behind a two-pole RC) and replica output, pa_comp's inputs |
 | pa_comp | VDD, VSS | supply and ground |
 | | TM | test mode; 0 holds OUT at 0 |
 | | CLK | strobe (CLK and TM, made in the top): low resets and samples, a rising edge decides, the SR latch holds the decision |
