@@ -687,3 +687,10 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     27 uA, 10 to 12.5 ns at 1 to 2 mV at tt only. Open: it needs less Cgs per microampere in the
     follower (its area is set with the replica's by the 1 mV mismatch, the replica's current by
     the 4x density) or more than 50 uA.
+98. **Today's pa_comp on VDET undoes the RC (open).** What fails: with pa_comp unclocked (CLK low)
+    on VDET and VREP in place of 50 fF, settle_ns 38.2 (tt) and 38.7 ns (ss_hot), VREP 5 to 15 mV
+    from its level 4 ns after a 64 mV VTH step (`signoff sim dev/det.toml det_settle_comp --corner
+    C --out /work/runs/det/settlecomp_C`). Cause: while CLK is low each input carries its swap and
+    sampling gates and a 216 fF sampling capacitor, about 0.3 pF behind the 17 kohm of the second
+    pole. Fix: pa_comp's input stage (pins of about 50 fF, no strobe charge), which dev/det_settle.sp
+    assumes.
