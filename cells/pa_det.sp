@@ -5,8 +5,10 @@
 XMIP TMB TM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* C1 190 fF: with the 400 um follower's gate (about 0.42 pF) as the tap's lower arm, t = 0.285 (dev/det_transfer.sp), 16.3 mV per dB at ss_cold code 0 (dev/det_levels.sp); series load on RFOUT about 130 fF, 10x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT
-XC1 G RFOUT cap_cmim w=11.3u l=11.3u
+* C1 250 fF: series load on RFOUT about 180 fF with C2 and the follower's gate, 7x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT, so its parasitic is not on G
+XC1 G RFOUT cap_cmim w=12.9u l=12.9u
+* C2 450 fF: with the 160 um follower's gate (about 0.19 pF, a fifth of the lower arm, so its corners move t by 2.5%) the tap ratio t is 0.276 (dev/det_transfer.sp): 16.4 mV per dB at ss_cold code 0 (dev/det_levels.sp)
+XC2 G VSS cap_cmim w=17.3u l=17.3u
 
 * divider switch w=8u l=0.5u: 0.93 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 0.3% of the divider; 2.3 nA off at ff_hot (29 nA at l=0.13u)
 XSWD DT TMB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
@@ -23,32 +25,32 @@ XPNB VBN TM NB VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPDNB NB TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCNB NB VSS cap_cmim w=36.5u l=36.5u
 
-* followers' drain: switch w=24u l=0.5u, 0.31 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 12 mV at 40 uA: DD recovers from a step within 0.5 ns, so the follower's DIBL puts no tail on the hold; the follower's gate-drain stays at most 1.33 V at ff_hot code 7 (dev/det_levels.sp)
+* followers' drain: switch w=24u l=0.5u, 0.31 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 12 mV at 40 uA: DD recovers from a step within 0.5 ns, so the follower's DIBL puts no tail on the hold; the follower's gate-drain stays at most 1.38 V at ff_hot code 7 (dev/det_levels.sp)
 XSWF DD TMB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=8
-* CDD 1 pF: feeds the follower's peak current (13 fC a cycle); one node for both followers, so DD's droop moves both alike
+* CDD 1 pF: feeds the follower's peak current (8 fC a cycle); one node for both followers, so DD's droop moves both alike
 XCDD DD VSS cap_cmim w=25.8u l=25.8u
 * DD to VSS at TM = 0: no voltage across the followers while G swings
 XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* detector follower w=400u l=0.5u at 30 uA: 0.075 uA/um, weak inversion even at the RF peak (tables/sg13_lv_nmos.csv, tt, L=0.5, VGS 0.2: 0.1022 uA/um, gm/ID 29.55), so the hold answers fast; Vt sigma 3.9/sqrt(400 x 0.5) = 0.28 mV
-XMF DD G H VSS sg13_lv_nmos w=400u l=0.5u ng=40
-* CH 0.6 pF: the hold; the follower's Cgs puts G's swing on it, 0.2 V peak to peak at 1.8 V peak, for the RC to take
-XCH H VSS cap_cmim w=20u l=20u
-* detector sink 30 uA: three copies of pa_bias's diode (w=2u l=1u at 10 uA), each its own mismatch draw; a wider single device runs 12% above its ratio
+* detector follower w=160u l=0.5u at 20 uA: 0.125 uA/um, weak inversion (tables/sg13_lv_nmos.csv, tt, L=0.5, VGS 0.2: 0.1022 uA/um, gm/ID 29.55), so the hold's last millivolts follow I / (n kT/q) more than a strong-inversion peak's I / 0.1 V; Vt sigma 3.9/sqrt(160 x 0.5) = 0.44 mV
+XMF DD G H VSS sg13_lv_nmos w=160u l=0.5u ng=16
+* CH 0.5 pF: the hold; the follower's Cgs puts G's swing on it, 0.12 V peak to peak at 1.8 V peak, for the RC to take; less CH moves G_F more over the corners
+XCH H VSS cap_cmim w=18.26u l=18.26u
+* detector sink 20 uA: two copies of pa_bias's diode (w=2u l=1u at 10 uA), each its own mismatch draw; a wider single device runs 12% above its ratio
 XMS1 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMS2 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS3 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* isolation, pole 1: 4 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.2 ns
-XRI1 H N1 VSS rppd w=1u l=15.38u
+* isolation, pole 1: 3.5 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.1 ns
+XRI1 H N1 VSS rppd w=1u l=13.46u
 XCI1 N1 VSS cap_cmim w=14.14u l=14.14u
-* isolation, pole 2: 17 kohm into 15 fF and pa_comp's 50 fF pin, 1.1 ns; with pole 1, 1/200 of the hold's ripple at 2.4 GHz (0.94 mV at ff_hot, 1.8 V peak)
-XRI2 N1 VDET VSS rppd w=1u l=65.38u
+* isolation, pole 2: 13 kohm into 15 fF and pa_comp's 50 fF pin, 0.85 ns; with pole 1, about 1/200 of the hold's ripple at 2.4 GHz (0.84 mV at ff_hot, 1.8 V peak)
+XRI2 N1 VDET VSS rppd w=1u l=50u
 XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
 
-* replica follower: two 16u copies (32 um) at l=0.5u, 10 uA, 0.31 uA/um, 4.2 times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(32 x 0.5) = 0.98 mV, 1.01 mV against the follower
-XMR DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
-XMRB DD VTH VREP VSS sg13_lv_nmos w=16u l=0.5u ng=2
-* replica sink 10 uA: a copy of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
-XMRS VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* replica follower: two 20u copies (40 um) at l=0.5u, 20 uA, 0.5 uA/um, four times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(40 x 0.5) = 0.87 mV, 0.98 mV against the follower
+XMR DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
+XMRB DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
+* replica sink 20 uA: two copies of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) settles within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
+XMRS1 VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS2 VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends pa_det

@@ -647,15 +647,13 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     G = -0.2 to 1.1 V, and 2 to 10 nA averaged with G driven by an ideal sine), nor numerical (the
     same at reltol 1e-4 and a 1 ps step); it goes away with the follower's gate tied off, and grows
     with the follower's size. Fix: RB 1 kohm and 10 pF on VB: G follows VB within 1 ns and the
-    charge lands on CVB (0.15 mV at a 1 dB step, 3 mV at RF turn-on at 1.8 V peak, relaxing with
-    0.9 us).
+    charge lands on CVB (0.1 to 0.15 mV at a 1 dB step, relaxing with 0.9 us).
 92. **The hold was three times slower than C x V0 / I.** What failed: with CH 0.3 pF and 22.5 uA on
     a 100 um, l=1u follower the hold settled with 2.5 ns, and 0.1 pF was hardly faster. Cause: a
     1 uA step of the sink gave V0 = 61 mV and an effective 0.9 pF against 0.58 pF drawn: the
     follower's own Cgs (it conducts near the RF peak in moderate inversion) and the RC's capacitors
-    are part of the hold. Fix: the follower at l=0.5u, w=400u, in weak inversion at the peak: the
-    hold within 1 mV about 4 ns after the step at ss_cold. Tried: l=2u and 4u (strong inversion at
-    the peak, 14 to 21 ns, VDET 0.13 V at 0.7 V peak).
+    are part of the hold. Fix: the followers at l=0.5u and a lower density (weak inversion at the
+    peak). Tried: l=2u and 4u (strong inversion at the peak, 14 to 21 ns, VDET 0.13 V at 0.7 V peak).
 93. **The sinks' gate NB held VDET low for 10 ns at ss_cold.** What failed: NB rose 1.4 mV at a step
     and fell with about 10 ns; settle 19.5 ns at ss_cold. Cause: the hold's ripple (0.2 to 0.3 V)
     reaches NB through the sinks' Cgd and is rectified at pa_bias's diode behind a 0.5 um pass.
@@ -665,32 +663,43 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     step behind 1 kohm and the switch and recovered with about 5 ns (the follower's current stays
     high while the hold catches up); at l=0.5u the follower's DIBL carries it to the hold. Fix: no
     RDD, a 24 um switch: ss_hot 14.0 to 12.8 ns on that cell; the follower's gate-drain is at most
-    1.33 V at ff_hot code 7 (`signoff sim dev/det.toml det_levels --corner ff_hot`).
+    1.38 V at ff_hot code 7 (`signoff sim dev/det.toml det_levels --corner ff_hot`).
 95. **A single wide sink ran 12% above its ratio.** What failed: pa_det took 59.3 uA in test mode
     at ff_hot (det_levels' idd_ua) against 50. Cause: w=6.6u and 2.11u sinks against pa_bias's
-    w=2u diode (narrow-width effect). Fix: unit copies of the diode (3 for the detector, 1 for the
-    replica) and the divider at 3.2 uA: 48.6 uA at ff_hot, 43.7 uA at ss_cold.
+    w=2u diode (narrow-width effect). Fix: unit copies of the diode and the divider at 3.2 uA:
+    49.0 uA at ff_hot, 43.6 uA at ss_cold.
 96. **Too few mV per dB at ss_cold code 0.** What failed: 13.7 mV/dB (det_levels, ss_cold) with the
-    tap at 0.28. Cause: the hold's ripple under the follower's Cgs lowers G_F from 0.90 to 0.68 to
-    0.75. Fix: the follower's gate as the tap's lower arm and C1 190 fF alone: 16.3 mV/dB.
-97. **Settling within 7 ns and 0.7 mV of ripple at once: not met (open).** What fails: settle_ns
-    12.2 (tt), 13.6 (ss_cold), 15.0 (ss_hot), 10.9 ns (ff_hot) against 7; ripple_mv 0.67, 0.50,
-    0.47, 0.94 mV against 0.7 (`signoff sim dev/det.toml det_settle --corner C --out
-    /work/runs/det/settle_final_C`). Cause: the follower's Cgs puts G's swing on the hold (0.2 V
-    peak to peak at 1.8 V peak with 0.6 pF), so the RC must take about 1/200 at 2.4 GHz, and two
-    real poles that do so need about 5 ns to bring a 45 mV step within 1 mV; the RC's corner spread
-    (rppd and MIM, 1.5 times from ss to ff) puts the settling at ss_hot and the ripple at ff_hot.
-    Sweeps of CH, the two R and the first C (ss_cold, ss_hot, ff_hot): worst settle against worst
-    ripple 11.2 ns / 2.2 mV, 12.8 / 1.05, 13.0 / 0.98, 14.3 / 1.13 mV; never both. Tried: rsil
+    tap at 0.28 and a 100 um follower at 27 uA. Cause: the hold's ripple under the follower's Cgs
+    lowered G_F from 0.90 to 0.68. Fix: less ripple at the hold (CH 0.5 pF on a 160 um follower):
+    G_F 0.81 at tt, 16.4 mV/dB.
+97. **The tap ratio followed the corners with a 400 um follower.** What failed: a 400 um, l=0.5u
+    follower at 30 uA (the replica 32 um at 10 uA, four times the density, within the 50 uA) with
+    its gate (about 0.48 pF) as the tap's lower arm gave t = 0.306, 0.285, 0.264 and G_F x t
+    +10% and -10% at ss_cold and ff_hot against tt (dev/det_transfer.sp), where the committed cell
+    moved by 1.6%: about 0.8 dB of detector error at the corners after a calibration at tt. Cause: the gate's
+    capacitance moves with the process; the follower's area came from the 1 mV mismatch with a
+    small, dense replica. Fix: a 160 um follower at 20 uA, the replica 40 um at 20 uA, C2 450 fF MIM
+    beside C1 250 fF: t 0.282, 0.276, 0.268 and G_F x t +4.5%, +2.3% (ss_hot), -5.0% (open: three
+    times the committed cell's spread; a larger C2 loads RFOUT more, 180 fF now against 120).
+98. **Settling within 7 ns and 0.7 mV of ripple at once: not met (open).** What fails: settle_ns
+    12.8 (tt), 13.7 (ss_cold), 15.6 (ss_hot), 11.9 ns (ff_hot) against 7; ripple_mv 0.57, 0.40,
+    0.37, 0.84 mV against 0.7 (`signoff sim dev/det.toml det_settle --corner C --out
+    /work/runs/det/s5_C`). Cause: the follower's Cgs puts G's swing on the hold (0.12 V peak to peak
+    at 1.8 V peak, tt), so the RC must take about 1/200 at 2.4 GHz, and two real poles that do so
+    need about 5 ns to bring a 45 mV step within 1 mV, after the hold's own 2 to 3 ns (20 uA into
+    about 1 pF); the RC's corner spread (rppd and MIM, 1.5 times from ss to ff) puts the settling at
+    ss_hot and the ripple at ff_hot. Sweeps of CH, the two R and the first C (worst settle over
+    ss_cold, ss_hot, ff_hot against worst ripple): 400 um follower 11.2 ns / 2.2 mV, 12.8 / 1.05,
+    13.0 / 0.98; 160 um 13.5 / 1.41, 14.3 / 1.09, 15.4 / 0.94, 18.0 / 0.48; never both. Tried: rsil
     resistors (+3100 ppm/K) balanced ss_cold against ff_hot but left ss_hot at 15 ns for 1 mV; a
-    third RC section gave 9.1 ns at 1.0 mV against 10.2 ns with two; a 100 um, l=1u follower at
-    27 uA, 10 to 12.5 ns at 1 to 2 mV at tt only. Open: it needs less Cgs per microampere in the
-    follower (its area is set with the replica's by the 1 mV mismatch, the replica's current by
-    the 4x density) or more than 50 uA.
-98. **Today's pa_comp on VDET undoes the RC (open).** What fails: with pa_comp unclocked (CLK low)
-    on VDET and VREP in place of 50 fF, settle_ns 38.2 (tt) and 38.7 ns (ss_hot), VREP 5 to 15 mV
-    from its level 4 ns after a 64 mV VTH step (`signoff sim dev/det.toml det_settle_comp --corner
-    C --out /work/runs/det/settlecomp_C`). Cause: while CLK is low each input carries its swap and
-    sampling gates and a 216 fF sampling capacitor, about 0.3 pF behind the 17 kohm of the second
-    pole. Fix: pa_comp's input stage (pins of about 50 fF, no strobe charge), which dev/det_settle.sp
-    assumes.
+    third RC section gave 9.1 ns at 1.0 mV against 10.2 ns with two (400 um follower). Open: it
+    needs less Cgs per microampere of hold current (the follower's area is set with the replica's by
+    the 1 mV mismatch, the replica's current by the 4x density, the tap by the gate's share) or more
+    than 50 uA.
+99. **Today's pa_comp on VDET undoes the RC (open).** What fails: with pa_comp unclocked (CLK low)
+    on VDET and VREP in place of 50 fF, settle_ns 37.6 (tt) and 38.2 ns (ss_hot), VREP 1.8 to
+    5.9 mV from its level 4 ns after a 64 mV VTH step (`signoff sim dev/det.toml det_settle_comp
+    --corner C --out /work/runs/det/settlecomp_C`). Cause: while CLK is low each input carries its
+    swap and sampling gates and a 216 fF sampling capacitor, about 0.3 pF behind the 13 kohm of the
+    second pole. Fix: pa_comp's input stage (pins of about 50 fF, no strobe charge), which
+    dev/det_settle.sp assumes.
