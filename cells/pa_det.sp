@@ -7,7 +7,7 @@ XMIN TMB TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * C1 250 fF: series load on RFOUT about 180 fF with C2 and the follower's gate, 7x the 50 ohm load at 2.4 GHz; bottom plate on RFOUT, so its parasitic is not on G
 XC1 G RFOUT cap_cmim w=12.9u l=12.9u
-* C2 450 fF: with the 160 um follower's gate (about 0.19 pF, a fifth of the lower arm, so its corners move t by 2.5%) the tap ratio t is 0.276 (dev/det_transfer.sp): 16.4 mV per dB at ss_cold code 0 (dev/det_levels.sp)
+* C2 450 fF: with the 160 um follower's gate (about 0.19 pF, a fifth of the lower arm, so its corners move t by 2.5%) the tap ratio t is 0.276 (dev/det_transfer.sp): 16.5 mV per dB at ss_cold code 0 (dev/det_levels.sp)
 XC2 G VSS cap_cmim w=17.3u l=17.3u
 
 * divider switch w=8u l=0.5u: 0.93 kohm at ss_cold (tables/sg13_lv_pmos_switch.csv, L=0.5: 7432 ohm*um), 0.3% of the divider; 2.3 nA off at ff_hot (29 nA at l=0.13u)
@@ -36,9 +36,15 @@ XPDD DD TMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMF DD G H VSS sg13_lv_nmos w=160u l=0.5u ng=16
 * CH 0.5 pF: the hold; the follower's Cgs puts G's swing on it, 0.12 V peak to peak at 1.8 V peak, for the RC to take; less CH moves G_F more over the corners
 XCH H VSS cap_cmim w=18.26u l=18.26u
-* detector sink 20 uA: two copies of pa_bias's diode (w=2u l=1u at 10 uA), each its own mismatch draw; a wider single device runs 12% above its ratio
-XMS1 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS2 H NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* detector sink 20 uA: four branches of two series copies of pa_bias's diode (w=2u l=1u at 10 uA), 5 uA each; copies, as a wider single device runs 12% above its ratio; its current's sigma 1.0% (a branch: 2.0%, sigma Vt 1.95 mV at gm/ID 10), 0.35 mV of the follower's VGS, half that of two single copies
+XMS1 H NB S1 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS2 S1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS3 H NB S3 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS4 S3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS5 H NB S5 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS6 S5 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS7 H NB S7 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMS8 S7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * isolation, pole 1: 3.5 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.1 ns
 XRI1 H N1 VSS rppd w=1u l=13.46u
@@ -50,7 +56,13 @@ XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
 * replica follower: two 20u copies (40 um) at l=0.5u, 20 uA, 0.5 uA/um, four times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(40 x 0.5) = 0.87 mV, 0.98 mV against the follower
 XMR DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
 XMRB DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
-* replica sink 20 uA: two copies of pa_bias's diode; VREP (unfiltered, pa_comp's 50 fF pin) settles within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
-XMRS1 VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMRS2 VREP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* replica sink 20 uA: four branches of two series diode copies, as the detector's; VREP (unfiltered, pa_comp's 50 fF pin) settles within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
+XMRS1 VREP NB R1 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS2 R1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS3 VREP NB R3 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS4 R3 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS5 VREP NB R5 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS6 R5 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS7 VREP NB R7 VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRS8 R7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 .ends pa_det

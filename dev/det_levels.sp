@@ -5,7 +5,7 @@
 * and dd_hi_v, DD's average there. idd_ua: supply current of a copy with TM = 1 on the 2.24 V sine (VDD pin, VBN excluded);
 * idd_off_na: supply current of a copy with TM = 0 and VBN at 0 (the macro's power-down), RF present.
 .options reltol=1e-3
-.param gf=0.8143 d0=0.0043 tap=0.2757
+.param gf=0.8211 d0=0.0049 tap=0.2758
 VDD VDD 0 {vdd}
 VTM TM 0 {vdd}
 * VBN as pa_bias makes it: 10 uA into a diode w=2u l=1u

@@ -13,7 +13,7 @@ VTM TM 0 {vdd}
 * VBN as pa_bias makes it: 10 uA into a diode w=2u l=1u
 IB VDD VBN 10u
 XMB VBN VBN 0 0 sg13_lv_nmos w=2u l=1u ng=1
-.param gf=0.8143 d0=0.0043 tap=0.2757
+.param gf=0.8211 d0=0.0049 tap=0.2758
 V1 R1 0 SIN(0 0.9 2.4e9)
 V2 R2 0 SIN(0 1.22 2.4e9)
 V3 R3 0 SIN(0 1.6 2.4e9)

@@ -667,7 +667,7 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
 95. **A single wide sink ran 12% above its ratio.** What failed: pa_det took 59.3 uA in test mode
     at ff_hot (det_levels' idd_ua) against 50. Cause: w=6.6u and 2.11u sinks against pa_bias's
     w=2u diode (narrow-width effect). Fix: unit copies of the diode and the divider at 3.2 uA:
-    49.0 uA at ff_hot, 43.6 uA at ss_cold.
+    46.5 uA at ff_hot, 41.5 uA at ss_cold with the final sinks (note 100).
 96. **Too few mV per dB at ss_cold code 0.** What failed: 13.7 mV/dB (det_levels, ss_cold) with the
     tap at 0.28 and a 100 um follower at 27 uA. Cause: the hold's ripple under the follower's Cgs
     lowered G_F from 0.90 to 0.68. Fix: less ripple at the hold (CH 0.5 pF on a 160 um follower):
@@ -679,12 +679,12 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     moved by 1.6%: about 0.8 dB of detector error at the corners after a calibration at tt. Cause: the gate's
     capacitance moves with the process; the follower's area came from the 1 mV mismatch with a
     small, dense replica. Fix: a 160 um follower at 20 uA, the replica 40 um at 20 uA, C2 450 fF MIM
-    beside C1 250 fF: t 0.282, 0.276, 0.268 and G_F x t +4.5%, +2.3% (ss_hot), -5.0% (open: three
+    beside C1 250 fF: t 0.282, 0.276, 0.268 and G_F x t +4.5%, +2.3% (ss_hot), -4.9% (open: three
     times the committed cell's spread; a larger C2 loads RFOUT more, 180 fF now against 120).
 98. **Settling within 7 ns and 0.7 mV of ripple at once: not met (open).** What fails: settle_ns
-    12.8 (tt), 13.7 (ss_cold), 15.6 (ss_hot), 11.9 ns (ff_hot) against 7; ripple_mv 0.57, 0.40,
-    0.37, 0.84 mV against 0.7 (`signoff sim dev/det.toml det_settle --corner C --out
-    /work/runs/det/s5_C`). Cause: the follower's Cgs puts G's swing on the hold (0.12 V peak to peak
+    13.3 (tt), 14.2 (ss_cold), 16.1 (ss_hot), 12.4 ns (ff_hot) against 7; ripple_mv 0.56, 0.39,
+    0.37, 0.83 mV against 0.7 (`signoff sim dev/det.toml det_settle --corner C --out
+    /work/runs/det/s6_C`). Cause: the follower's Cgs puts G's swing on the hold (0.12 V peak to peak
     at 1.8 V peak, tt), so the RC must take about 1/200 at 2.4 GHz, and two real poles that do so
     need about 5 ns to bring a 45 mV step within 1 mV, after the hold's own 2 to 3 ns (20 uA into
     about 1 pF); the RC's corner spread (rppd and MIM, 1.5 times from ss to ff) puts the settling at
@@ -703,3 +703,10 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     swap and sampling gates and a 216 fF sampling capacitor, about 0.3 pF behind the 13 kohm of the
     second pole. Fix: pa_comp's input stage (pins of about 50 fF, no strobe charge), which
     dev/det_settle.sp assumes.
+100. **The sinks' mismatch doubled the follower-replica sigma.** What failed: with each sink two
+    single copies of pa_bias's w=2u l=1u diode (10 uA each, sigma Vt 2.8 mV at gm/ID 10: 2.8% a
+    copy, 2.0% a sink), the followers' VGS difference had 0.67 and 0.8 mV from the two sinks beside
+    0.98 mV from the followers' Vt: 1.45 mV in all. Cause: the current ratio between the detector
+    and the replica is set by the sinks, outside pa_comp's swap, and a follower's VGS moves by n kT/q
+    (WI) or 1/(gm/ID) per unit of relative current. Fix: four branches of two series copies in each
+    sink (5 uA a branch, 1.0% a sink): 0.35 and 0.4 mV, 1.1 mV in all; 0.5 ns more settling.

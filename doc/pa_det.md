@@ -15,28 +15,28 @@ Transfer (dev/det_transfer.sp): Vtrip - KDIV VDD = G_F TAP Vpk - D0.
 
 | constant | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| TAP | 0.2757 | 0.2821 | 0.2817 | 0.2683 |
-| G_F | 0.8143 | 0.8320 | 0.8154 | 0.7951 |
-| D0 (mV) | 4.3 | 7.3 | 1.9 | 0.8 |
+| TAP | 0.2758 | 0.2821 | 0.2817 | 0.2684 |
+| G_F | 0.8211 | 0.8385 | 0.8224 | 0.8021 |
+| D0 (mV) | 4.9 | 7.8 | 2.5 | 1.4 |
 | KDIV | 0.37395 | 0.37403 | 0.37375 | 0.37391 |
-| fit residual (mV, 0.9 to 2.0 V peak) | 0.69 | 0.54 | 0.77 | 0.84 |
+| fit residual (mV, 0.9 to 2.0 V peak) | 0.71 | 0.55 | 0.79 | 0.86 |
 
-`signoff sim dev/det.toml det_transfer --corner C --out /work/runs/det/t5_C`
+`signoff sim dev/det.toml det_transfer --corner C --out /work/runs/det/t6_C`
 
 Settling, ripple and VREP (dev/det_settle.sp, pa_comp's pins as 50 fF each):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | target |
 |---|---|---|---|---|---|
-| settle_ns, 1 dB up at 0.7 / 1.8 V peak | 9.7 / 12.8 | 10.4 / 13.7 | 11.7 / 15.6 | 8.8 / 11.9 | <= 7 (plan 10) |
-| ripple_mv, sine 0.79 / 2.02 V peak | 0.23 / 0.57 | 0.16 / 0.40 | 0.16 / 0.37 | 0.35 / 0.84 | <= 0.7 (plan 1) |
-| ripple_mv, 1.8 V peak + 10 % H3 + 3 % H2 | 0.52 | 0.36 | 0.34 | 0.76 | <= 0.7 |
-| VREP 4 ns after a 64 mV VTH step, down / up (mV) | 0.007 / 0.011 | 0.002 / 0.002 | 0.004 / 0.005 | 0.010 / 0.008 | <= 0.5 |
+| settle_ns, 1 dB up at 0.7 / 1.8 V peak | 9.9 / 13.3 | 10.5 / 14.2 | 11.9 / 16.1 | 9.1 / 12.4 | <= 7 (plan 10) |
+| ripple_mv, sine 0.79 / 2.02 V peak | 0.23 / 0.56 | 0.16 / 0.39 | 0.16 / 0.37 | 0.35 / 0.83 | <= 0.7 (plan 1) |
+| ripple_mv, 1.8 V peak + 10 % H3 + 3 % H2 | 0.51 | 0.36 | 0.34 | 0.75 | <= 0.7 |
+| VREP 4 ns after a 64 mV VTH step, down / up (mV) | 0.002 / 0.026 | 0.002 / 0.005 | 0.016 / 0.010 | 0.013 / 0.019 | <= 0.5 |
 
-`signoff sim dev/det.toml det_settle --corner C --out /work/runs/det/s5_C`
+`signoff sim dev/det.toml det_settle --corner C --out /work/runs/det/s6_C`
 
 Level plan (dev/det_levels.sp, VTH at the predicted trip): ss_cold code 0 (0.6 V peak) VDET 200 mV,
-VREP 195 mV, 16.4 mV per dB; ff_hot code 7 (2.24 V peak) VDET 750 mV, VREP 768 mV, the follower's
-gate-drain at most 1.38 V. Supply current in test mode 43.6 uA (ss_cold), 49.0 uA (ff_hot); with
+VREP 195 mV, 16.5 mV per dB; ff_hot code 7 (2.24 V peak) VDET 754 mV, VREP 774 mV, the follower's
+gate-drain at most 1.38 V. Supply current in test mode 41.5 uA (ss_cold), 46.5 uA (ff_hot); with
 TM = 0, 0.2 nA (ss_cold) and 10.2 nA (ff_hot). Replica against follower: Vt sigma 0.98 mV
-(3.9 mV um, the kit's sg13g2_lv_nmos_delvto_mm). `signoff sim dev/det.toml det_levels --corner C
---out /work/runs/det/levels7_C`
+(3.9 mV um, the kit's sg13g2_lv_nmos_delvto_mm); with the sinks' current mismatch 1.1 mV.
+`signoff sim dev/det.toml det_levels --corner C --out /work/runs/det/levels9_C`
