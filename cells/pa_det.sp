@@ -49,7 +49,7 @@ XMS8 S7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * isolation, pole 1: 3.5 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.1 ns
 XRI1 H N1 VSS rppd w=1u l=13.46u
 XCI1 N1 VSS cap_cmim w=14.14u l=14.14u
-* isolation, pole 2: 13 kohm into 15 fF and pa_comp's 50 fF pin, 0.85 ns; with pole 1, about 1/200 of the hold's ripple at 2.4 GHz (0.84 mV at ff_hot, 1.8 V peak)
+* isolation, pole 2: 13 kohm into 15 fF and pa_comp's 50 fF pin, 0.85 ns; with pole 1, about 1/200 of the hold's ripple at 2.4 GHz (0.83 mV at ff_hot, 1.8 V peak)
 XRI2 N1 VDET VSS rppd w=1u l=50u
 XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
 

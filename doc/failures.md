@@ -671,7 +671,7 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
 96. **Too few mV per dB at ss_cold code 0.** What failed: 13.7 mV/dB (det_levels, ss_cold) with the
     tap at 0.28 and a 100 um follower at 27 uA. Cause: the hold's ripple under the follower's Cgs
     lowered G_F from 0.90 to 0.68. Fix: less ripple at the hold (CH 0.5 pF on a 160 um follower):
-    G_F 0.81 at tt, 16.4 mV/dB.
+    G_F 0.82 at tt, 16.5 mV/dB.
 97. **The tap ratio followed the corners with a 400 um follower.** What failed: a 400 um, l=0.5u
     follower at 30 uA (the replica 32 um at 10 uA, four times the density, within the 50 uA) with
     its gate (about 0.48 pF) as the tap's lower arm gave t = 0.306, 0.285, 0.264 and G_F x t
