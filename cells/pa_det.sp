@@ -15,7 +15,7 @@ XSWD DT TMB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * Vg0 = 3/8 VDD: rppd w=1u, 899u above 539u (3/8), 374 kohm, 3.2 uA at 1.2 V (3.9 uA at ff_hot, where pa_det's 50 uA is tightest); Thevenin 88 kohm at VB
 XRDT DT VB VSS rppd w=1u l=899u
 XRDB VB VSS VSS rppd w=1u l=539u
-* CVB 10 pF: G's RF current and the charge that G's nonlinear load (the follower's gate) moves at an RF or code change land here, not on the divider: VB moves 0.15 mV at a 1 dB step at 1.8 V peak and relaxes with 88 kohm x 10 pF (0.9 us)
+* CVB 10 pF: G's RF current and the charge that G's nonlinear load (the follower's gate) moves at an RF or code change land here, not on the divider: VB moves 0.15 mV at a 1 dB step at 1.8 V peak and relaxes with 88 kohm x 10 pF (0.9 us): after TM rises VB needs about 5 us to come within 1 mV
 XCVB VB VSS cap_cmim w=81.6u l=81.6u
 * RB 1 kohm (rppd w=0.5u, 514 ohm/um): G's DC follows VB with 1 kohm x 0.6 pF = 0.6 ns after a step; 9x the tap's reactance at 2.4 GHz (t falls 0.6%, calibrated)
 XRB VB G VSS rppd w=0.5u l=1.95u

@@ -40,3 +40,6 @@ gate-drain at most 1.38 V. Supply current in test mode 41.5 uA (ss_cold), 46.5 u
 TM = 0, 0.2 nA (ss_cold) and 10.2 nA (ff_hot). Replica against follower: Vt sigma 0.98 mV
 (3.9 mV um, the kit's sg13g2_lv_nmos_delvto_mm); with the sinks' current mismatch 1.1 mV.
 `signoff sim dev/det.toml det_levels --corner C --out /work/runs/det/levels9_C`
+
+Start-up: VB (10 pF behind 88 kohm) needs about 5 us after TM rises to come within 1 mV of 3/8 VDD;
+the benches start from the operating point and do not show it.
