@@ -632,3 +632,50 @@ to 73.
     4 stops in the 27 ff_hot samples that ran on seeds 11 to 13 (at 340.5, 430.5, 610.5 and
     780.5 ns, each about 0.75 ns after CLK reached pa_comp), none in their 30 ss_cold samples
     nor in the sign-off seed's 20 at each corner; every rerun ran through. Open: the stop itself.
+
+## Comparator input stage (pa_comp; dev/cmp.toml)
+
+Runs: `signoff sim dev/cmp.toml BENCH --corner C [--samples 0] --out /work/runs/cmp/...`;
+cmp_kick (dev/cmp_kick.sp) is the kick bench: each input from a DC source through 5 kohm
+with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD - 0.3 V.
+
+91. **The charge-sampled comparator kicked its pins by 72 to 120 mV a strobe** (the baseline
+    for 80 on the kick bench). What failed: kick_peak_mv 97.9, 71.6, 73.8 and 120.2 and
+    kick_net_mv 13.5, 10.9, 11.8 and 16.5 at tt, ss_cold, ss_hot and ff_hot, against 2 and
+    0.1 mV, with the committed cell of bdc6d25. Cause: 80 (the sampling gates' channel and
+    the sampling caps on the pins). Fix: an input stage inside the swap (an nmos and a pmos
+    pair, cascoded, each into 5 kohm loads and its own sampling caps), so the pins see only
+    the pairs' gates; the sampling, its gates and the StrongARM's kick land on the stage's
+    outputs: kick_peak_mv 0.17, 0.12, 0.13 and 0.27, kick_net_mv 0.017, 0.044, 0.010 and
+    0.046 at tt, ss_cold, ss_hot and ff_hot (after 92 to 95).
+92. **Without cascodes the pairs' Cgd carried the output steps to the pins.** What failed: the
+    first stage (pairs straight into their loads) gave kick_peak_mv 10.8 at tt (CM 0.15 V),
+    kick_net_mv 0.08. Cause: at CLK's fall the stage's outputs dipped by 110 to 160 mV when the
+    sampling gates reconnected them to caps whose top plates (A, B) were still being reset,
+    and the pairs' gate-drain overlap (32 um and 48 um) put that on the pins. Fix: cascodes
+    with their gates on the rails (nmos at VDD, pmos at VSS): 0.59 mV at tt, 1.85 mV at
+    ff_hot.
+93. **The latch's flip reached the pins through the output mux's gate nets.** What failed:
+    -2.9 mV on the pin in the first strobe after the decision changed (tt, CM 0.15 V), 0.5 mV
+    in the others. Cause: the mux after the latch was gated by SWAP and SWB, the nets of the
+    24 um swap gates; Q's swing came through the mux's overlap onto SWB, whose minimum
+    inverter could not hold it, and through the swap gates onto SA, SB. Fix: the mux has its
+    own inverters (SWMB, SWM).
+94. **The sampling gates closed while A was still being reset.** What failed: 1.6 to 1.85 mV
+    at ff_hot, CM 1.02 V. Cause: TK resets the StrongARM as CLK falls and its kick took A to
+    -0.23 V; CS closed 0.3 ns after CLK fell, at that moment, and the floating PA, PB passed
+    the step to the stage's outputs. Fix: CS from CK10, four l=0.5u inverters after CK6
+    (0.8 ns at ff_hot, 1.2 ns at ss_cold): 0.27 mV at ff_hot.
+95. **The sampling caps settled with a 1.5 ns time constant.** What failed: cmp_swap read the
+    16 mV injection as 18.6 mV at ss_cold (the check allows 10 %): the sampled difference
+    fell short of the stage's DC output difference. Cause: 10.4 um caps are 162 fF, not the
+    108 fF meant (cap_cmim is 1.5 fF/um2), and A, B were held at VSS through minimum
+    switches (about 2 kohm at ss_cold) in series with the caps. Fix: 8.5 um caps (108 fF)
+    and 2 um resets: a 1.1 ns time constant, 16.06 to 16.38 mV read at the four corners.
+96. **The swap bench's fixed injection on A would shrink by the stage's gain.** What failed:
+    benches/cmp_swap.py stepped a fixed charge onto A (CK VK, 16 mV of input through one
+    216 fF cap at gain 1); with the stage ahead of A and 108 fF caps the same charge stands
+    for 16 mV x 2 / gain_16mv, 4.3 to 6.8 mV (gain_16mv, the stage's transfer at CM 0.5 V,
+    is 4.7 to 7.4 over the corners), and the 10 % check would fail (computed, not run). Fix: the bench finds the stage's output differences at 16 mV of input by an
+    operating point of the same part and sets VK from them and the caps' areas and
+    perimeters; the injection still lands on A, inside the swap, and still reads 16 mV.
