@@ -679,3 +679,6 @@ with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD -
     is 4.7 to 7.4 over the corners), and the 10 % check would fail (computed, not run). Fix: the bench finds the stage's output differences at 16 mV of input by an
     operating point of the same part and sets VK from them and the caps' areas and
     perimeters; the injection still lands on A, inside the swap, and still reads 16 mV.
+97. **A cmp_offset sample now costs 38 to 88 s of CPU (open; adds to 44).** What failed: the
+    bench's cost, against 33 to 41 s on average with the committed cell. Cause: the input
+    stage's 20-odd devices and its continuous currents in every time step. Not fixed.
