@@ -48,10 +48,11 @@ VDD - 0.3 V), offset_raw_mv (the largest |trip| with SWAP = 0), offset_mv (the l
 (searches that ended at a window edge; any makes the run fail), strobes, t_dec_ns and cpu_s.
 
 Ideal sources drive INP and INN: what pa_det's outputs add (kickback, ripple) is the detector
-bench's part (row det_err). .options reltol=1e-4: with ngspice's default 1e-3 the decisions
-within 5 mV were erratic (doc/failures.md).
+bench's part (row det_err). .options reltol=3e-4: with ngspice's default 1e-3 the decisions
+within 5 mV were erratic (doc/failures.md 16); at 3e-4 three samples at ss_cold read every trip
+as at 1e-4 or one code (1/16 mV) away, at 25 to 40 % less CPU (doc/failures.md 110).
 
-Cost: the strobes (29 to 53 a sample) and the transient's length, which ends when the tester
+Cost: the strobes (35 to 45 a sample) and the transient's length, which ends when the tester
 raises DONE after its last read (`stop when`).
 
 A command bench (cell = ["pa_comp"]): includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
@@ -165,7 +166,7 @@ def deck(header, netlist, t_stop_ns, extra="", inp_expr="v(CM)", title="cmp_offs
     return f"""* {title}: pa_comp alone, trip searches in both swap polarities
 .include "{header}"
 .include "{netlist}"
-.options reltol=1e-4
+.options reltol=3e-4
 VDD VDD 0 {{vdd}}
 VTM TM 0 {{vdd}}
 X1 VDD 0 TM CLK SWAP INP INN OUT pa_comp

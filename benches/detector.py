@@ -6,16 +6,16 @@ transient in two phases; ngspice pauses it between them (`stop`, `alter`, `resum
 Verilog tester (Icarus through d_cosim) runs on one time line. d_cosim cannot start a second
 analysis in one run (it loses its ports), so the phases are not two analyses.
 
-Phase 1, the detector under the running PA (0 to T1 = 224 ns). Direct test mode (TM = 1, EN = 1,
+Phase 1, the detector under the running PA (0 to T1 = 211 ns). Direct test mode (TM = 1, EN = 1,
 CODE from the pins): the tester steps the code 0 to 7, CLK stays low. Code 0 is read 40 ns after
 the start (the detector settles from its operating point, doc/failures.md 19), each later code
 20 ns after its step, each over 5 RF cycles. Read per code over that window: the mean of
-V(xdut.vdet), the node that pa_comp samples (L_k), of the hold node (HOLD; in pa_det as it stands
-that is VDET itself) and of the followers' shared drain V(xdut.xdet.dd) (DD_k), true power (the
+V(xdut.vdet), the node that pa_comp samples (L_k), of the hold node (HOLD) and of the followers'
+shared drain (DD_k), true power (the
 fundamental of V(RFOUT) by Fourier over the whole cycles), the peak of V(RFOUT), and a predicted
 trip P_k: a bench servo (an integrator, 1 ns) holds VTH where VREP equals VDET on average, so P_k
 is the trip of an ideal comparator and only centres phase 2's searches. After code 7's read the
-tester strobes twice at 100 MHz, VTH still the servo's (the kick probe, 27 ns).
+tester strobes once, VTH still the servo's (the kick probe, 14 ns).
 Figures of phase 1 (design review H3, J3): settle_ns, over the upward code steps 1-7, the latest
 time after the step on the CODE pins at which the one-RF-cycle average of VDET enters and stays
 within 1 mV of its last one-cycle average of the dwell (the read window's end); ripple_mv, the
@@ -23,8 +23,8 @@ largest peak-to-peak of VDET within a read window; kick_mv, the largest move of 
 average across one probe strobe (from just before its CLK rise at pa_comp to just before the
 next, 10 ns later), under the RF, so a peak hold's rectification of the kick is in it; and
 kick_peak_mv (printed, not judged), the largest departure of that average from its level before
-the first probe strobe. Phase 2 holds the hold node; where that is the node pa_comp samples, as
-now, phase 2 cannot show the kick, which is why the probe runs in phase 1.
+the probe strobe. Phase 2 holds the hold node H, and VDET follows it through pa_det's RC; the
+kick is read in phase 1, under the RF, where the hold's rectification of it is in it.
 
 Phase 2, the comparator's trips (T1 to the tester's DONE, no 2.4 GHz). The RF source's amplitude
 goes to 0 (and its period to 1 s, so that it sets no breakpoints); EN stays 1, since EN = 0 pulls
@@ -56,11 +56,13 @@ inputs some 100 times smaller. The bench measures it: t_decide_ns is the latest 
 the CLKG rise before it, over phase 2, leaving out the edges that POL makes (pa_comp undoes the
 swap after its latch, so CMPO follows POL while CLK is low); a run where t_decide_ns reaches
 t_read_ns fails.
-Phase 2 runs at reltol 3e-4 (`option` at the pause): with ngspice's 1e-3 the decisions scatter
-by +-5 mV (doc/failures.md 16). Phase 1 decides nothing and runs at 2e-3: against ngspice's 1e-3
-it costs 25 % less CPU (116 against 154 s for phase 1 alone, tt, mismatch sample 1) and moved
-the eight codes' true power by -0.007 to -0.015 dB, their VDET levels and predictions by at most
-0.2 mV (0.01 dB; doc/failures.md 66).
+Phase 2 runs by gear integration at reltol 3e-4 (`option` at the pause): with ngspice's 1e-3 the
+decisions scatter by +-5 mV (doc/failures.md 16). Phase 1 decides nothing and runs by trapezoidal
+integration at reltol 2e-3 (doc/failures.md 66, 109): against gear at 2e-3 it takes 28 % fewer
+iterations; against gear at 3e-4 (the reference) its VDET levels and predictions read 0.32 to
+0.54 mV high at every code, a spread of 0.14 mV across the codes (gear at 2e-3: -0.27 to +0.36 mV),
+and its true power 0.006 to 0.017 dB above gear's at 2e-3; a common offset goes into the
+calibration constant.
 
 Detector-derived power: the averaged trip through the detector transfer (level plan below). The follower's gate G swings about Vg0 by A = t * Vpk (Vpk the fundamental's peak at
 RFOUT); the follower holds VDET at the peak of G less its VGS and its rectification deficit, the
@@ -75,16 +77,14 @@ with C_cal the one calibration constant, set once at typical nominal by benches/
 and read from benches/detector_cal.txt. Without that file the bench fails before it simulates;
 only the generator runs it with --uncalibrated (C_cal = 0).
 
-pa_det's level plan (architecture.md, detector; written at VDD = 1.08 V and -40 C): Vg0 = 3/8 VDD
-and t = 0.29 put the trips by hand (G_F = 0.9, D0 = 4 mV; VREP the trip less the replica's VGS) at
-  ss_cold code 0 (5.5 dBm, 0.60 V peak): tap 0.17 V, VTH 0.56 V, VREP 0.22 V, 18 mV per dB (>= 15);
-  ss_cold code 7 (13.5 dBm, 1.50 V):     tap 0.44 V, VTH 0.79 V, VREP 0.45 V;
-  ff_hot code 7 (17 dBm, 2.24 V):        tap 0.65 V, VTH 1.08 V of 1.32, VREP 0.88 V;
-inside the VTH window (0 to VDD) and pa_comp's input range (0.15 V to VDD - 0.3 V). The replica
-runs at four times the detector follower's current density, so the deficit's weak-inversion part
-and the replica's extra n kT/q ln 4 are both PTAT and cancel near A = 0.25 V at the tap. Stress:
-the follower's gate dips to Vg0 - 1.05 t Vpk, -0.19 V by hand and -0.10 V in this bench at ff_hot,
-with DD 0.27 V below VDD (RDD): its gate-drain stays under 1.45 V.
+pa_det's level plan (architecture.md, detector; dev/det_levels.sp, nominal): Vg0 = 3/8 VDD and
+t = 0.28 put VDET and VREP inside the VTH window (0 to VDD) and pa_comp's input range (0.15 V to
+VDD - 0.3 V): ss_cold code 0 (0.60 V peak) VDET 200 mV, VREP 195 mV, 16.5 mV per dB (>= 15);
+ff_hot code 7 (2.24 V peak) VDET 754 mV, VREP 774 mV. The replica runs at four times the
+detector follower's current density, so the deficit's weak-inversion part and the replica's extra
+n kT/q ln 4 are both PTAT and cancel. Stress: the follower's gate-drain stays at most 1.38 V at
+ff_hot code 7 (dev/det_levels.sp). The hold H sits behind a two-pole RC, and VDET, the node
+pa_comp samples, is the RC's output (cells/pa_det.sp).
 
 The peak detector reads the positive peak of RFOUT, not its fundamental: harm_db_K =
 20 log10(peak of V(RFOUT) / amplitude of its fundamental) over code K's window is that share of
@@ -120,32 +120,33 @@ ROOT = Path(__file__).resolve().parent.parent
 CAL_FILE = ROOT / "benches" / "detector_cal.txt"
 
 # Detector transfer (cells/pa_det.sp, level plan).
-KDIV = 3.0 / 8.0        # follower DC gate = KDIV * VDD (divider of 8 equal units, 3 below)
-TAP = 0.293             # tap ratio C1 / (C1 + C2 + Cpar): half peak-to-peak at G over the sine's peak
-                        # at RFOUT (dev/det_transfer.sp, tt, 0.9 to 2.0 V: 0.291 to 0.294; the
-                        # follower's gate capacitance is not linear)
-G_F = 0.90              # the follower's peak gain and the fixed part of its deficit: least-squares
-D0 = 0.0040             # line through dev/det_transfer.sp's four trips (tt; A = 0.26 to 0.59 V at
-                        # G; fit 0.8975 and 4.0 mV): Vtrip - Vg0 = G_F * A - D0 within +-0.9 mV (0.03 dB)
+KDIV = 0.37395         # follower DC gate = KDIV * VDD: the divider's 3/8 less its switch's drop (dev/det_transfer.sp, tt)
+TAP = 0.2758            # tap ratio C1 / (C1 + C2 + the follower's gate): half peak-to-peak at G over the
+                        # sine's peak at RFOUT (dev/det_transfer.sp, tt, 0.9 to 2.0 V; the gate's
+                        # capacitance is not linear)
+G_F = 0.8211            # the follower's peak gain and the fixed part of its deficit: least-squares
+D0 = 0.0049             # line through dev/det_transfer.sp's trips (tt; A = 0.25 to 0.55 V at G):
+                        # Vtrip - Vg0 = G_F * A - D0 within +-0.71 mV (0.03 dB)
 RLOAD = 50.0            # load of RFOUT
 F0 = 2.4e9              # RF frequency
 T_RF = 1.0 / F0
 
 # Phase 1 (seconds): code 0 read from T_FIRST, each later code SETTLE after its step, over W; then
-# the kick probe: two strobes at code 7 under the RF, PROBE long.
-T_FIRST = 96 * T_RF     # 40 ns
-SETTLE = 48 * T_RF      # 20 ns
+# the kick probe: one strobe at code 7 under the RF, PROBE long.
+T_FIRST = 96 * T_RF     # 40 ns: the lead-in, the detector settling from its operating point (doc/failures.md 19)
+SETTLE = 48 * T_RF      # 20 ns: VDET settles within 1 mV in 16 to 18 ns (settle_ns; doc/failures.md 108)
 W_CYC = 5               # read window: 5 RF cycles (2.08 ns), whole cycles for the Fourier
 W = W_CYC * T_RF
 T_READ7 = T_FIRST + W + 7 * (SETTLE + W)    # end of code 7's read window: 472 RF cycles, 196.7 ns
-PROBE = 65 * T_RF       # 27.1 ns: two strobes (CLK up 5 and 15 ns in) and a strobe period after the second
-T1 = T_READ7 + PROBE    # end of phase 1: 537 RF cycles, 223.8 ns
+T_PROBE = 2_000         # the probe's CLK command after code 7's read window (ps); CLK reaches pa_comp about 1 ns later
+PROBE = 34 * T_RF       # 14.17 ns: CLK up 2 ns in (about 3.1 ns at pa_comp), the strobe, and its period to 13.1 ns
+T1 = T_READ7 + PROBE    # end of phase 1: 506 RF cycles, 210.8 ns
 RSHUNT = (1e9, 1e10, 1e8)    # rshunt of the first run and of the reruns after a numerical stop: a run that
                              # stops at "timestep too small" (or too many iterations) in a decision reruns
                              # whole with the next value, which moves such stops to other draws
                              # (doc/failures.md 69); the rerun is counted in retried and its CPU in cpu_s
 NUMERIC = re.compile(r"(?i)timestep too small|too many iterations")
-HOLD = "xdut.vdet"      # the hold node that phase 2 holds: in pa_det it is VDET itself, the node pa_comp samples
+HOLD = "xdut.xdet.h"   # the hold node that phase 2 holds (pa_det's H); VDET, the node pa_comp samples, follows it through the RC
 SETTLE_MV = 1.0         # settle_ns: the one-cycle average of VDET within this of its level at the dwell's end
 T_QUIET = 10e-9         # RF off to the clearing strobe of phase 2: the tank rings down, VTH moves to P_0
 
@@ -258,7 +259,7 @@ def tester_two_phase():
     phase1 = "\n".join(lines)
     return f"""`timescale 1ps/1ps
 // detector bench tester (generated by benches/detector.py), two phases.
-// Phase 1: codes 0-7 under the running PA, then two strobes at code 7 (the kick probe). Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
+// Phase 1: codes 0-7 under the running PA, then one strobe at code 7 (the kick probe). Phase 2: VTH = P_k + dac_rel * {DAC_LSB * 1e3} mV
 // (dac_rel = dac - {DAC_MID}); the bench holds VDET and DD at the phase-1 levels of the code set.
 module det_tester(cmpo, clk, pol, code, done, dac);
   input cmpo;
@@ -271,12 +272,10 @@ module det_tester(cmpo, clk, pol, code, done, dac);
     clk = 0; pol = 0; code = 0; done = 0; dac = {DAC_MID};
 {phase1}
     #({round(T_READ7 * 1e12) - step_ps[7]});
-    // kick probe: two strobes at code 7 under the RF, VTH from the bench's servo
-    #({T_STROBE // 2}) clk = 1;
+    // kick probe: one strobe at code 7 under the RF, VTH from the bench's servo
+    #({T_PROBE}) clk = 1;
     #({T_STROBE // 2}) clk = 0;
-    #({T_STROBE // 2}) clk = 1;
-    #({T_STROBE // 2}) clk = 0;
-    #({p2_ps - round(T_READ7 * 1e12) - 2 * T_STROBE});
+    #({p2_ps - round(T_READ7 * 1e12) - T_PROBE - T_STROBE // 2});
     // phase 2: one strobe clears the latch, then the searches
     step = {STEP2};
     strobe({DAC_MID}, d);
@@ -386,12 +385,13 @@ def deck_two_phase(header, netlist, includes, tmax, rshunt=RSHUNT[0]):
 BSV 0 sv I = 1e-3*(v(xdut.vdet) - v(xdut.vrep))
 CSV sv 0 1p
 RSV sv 0 1g
-* phase 1 at reltol 2e-3 (see the docstring); the pause sets 3e-4 for phase 2's decisions.
+* phase 1 by trapezoidal integration at reltol 2e-3 (see the docstring); the pause sets gear and
+* 3e-4 for phase 2's decisions.
 * rshunt: 1 Gohm from every node to ground, against "timestep too small" in phase-2 decisions
 * (doc/failures.md 69: 2 of 80 samples stopped without it and with 1 Tohm; all 80 ran with it
 * in the whole run of 491aefc). 1 nA a volt: by hand it moves the tap's DC by about 0.05 mV
 * (against RB and the divider) and a sampled gate of pa_comp by under 0.01 mV in a strobe.
-.options reltol=2e-3 rshunt={rshunt:g}
+.options method=trap reltol=2e-3 rshunt={rshunt:g}
 * phase 2: VDET, the followers' drain DD and the prediction P follow the code on the CODE pins, each
 * at that code's phase-1 level (VLK, VDK, VPK, set at the pause); the holds open (1e12) in phase 1
 VPH ph 0 0
@@ -402,7 +402,7 @@ BPRED pred 0 V = {code_select("hp")}
 RHD {HOLD} hd 1e12
 RHDD xdut.xdet.dd hdd 1e12
 .control
-save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v(xdut.xdet.dd) v(xdut.vrep) v(sv) v(done) v(code0) v(code1) v(code2)
+save v(rfout) v(cmpo) v(xdut.clkg) v(pol) v(xdut.vdet) v({HOLD}) v(xdut.xdet.dd) v(xdut.vrep) v(sv) v(done) v(code0) v(code1) v(code2)
 stop when time > {T1:.6e}
 tran {tmax} {phase2_bound():.6e} 0 {tmax}
 {nl.join(meas)}
@@ -412,7 +412,7 @@ alter @v.xsrc.vn[pulse] = {off}
 alter vph dc = 1
 alter rhd = 1
 alter rhdd = 1
-option reltol=3e-4
+option method=gear reltol=3e-4
 delete all
 * phase 2 ends when the tester raises DONE after its last read; phase2_bound() is a bound
 stop when v(DONE) > 0.5
@@ -573,16 +573,16 @@ def settling(t, vdet, pins, vdd):
 
 
 def kick_probe(t, vdet, clk, vdd, who):
-    """Phase 1's kick probe, two strobes at code 7 under the RF: (kick, kick_peak). kick: the largest
-    move of the one-cycle average of VDET, the node pa_comp samples, across one strobe, from just before
-    its CLK rise at pa_comp to just before the next strobe's (10 ns later); kick_peak: the largest
-    departure of that average from its level before the first strobe, within the probe."""
+    """Phase 1's kick probe, one strobe at code 7 under the RF: (kick, kick_peak). kick: the move of the
+    one-cycle average of VDET, the node pa_comp samples, across the strobe, from just before its CLK rise
+    at pa_comp to just before the next strobe's would be (one strobe period, 10 ns, later); kick_peak:
+    the largest departure of that average from its level before the strobe, within the probe."""
     above = clk > 0.5 * vdd
     idx = np.nonzero(~above[:-1] & above[1:] & (t[1:] > T_READ7) & (t[1:] < T1))[0]
-    if len(idx) != 2:
-        sys.exit(f"{who}: the kick probe raised CLK {len(idx)} times, not 2")
+    if len(idx) != 1:
+        sys.exit(f"{who}: the kick probe raised CLK {len(idx)} times, not once")
     rises = [float(t[i]) for i in idx]
-    marks = rises + [rises[1] + T_STROBE * 1e-12]
+    marks = rises + [rises[0] + T_STROBE * 1e-12]
     if marks[-1] > T1:
         sys.exit(f"{who}: the kick probe's last mark {1e9 * marks[-1]:.2f} ns is after phase 1")
     tu, c = cycle_average(t, vdet, T_READ7 - T_RF, T1)

@@ -49,9 +49,8 @@ XMS8 S7 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * isolation, pole 1: 3.5 kohm (rppd w=1u, 260 ohm/um; its corner spread is the least of the kit's resistors) into 300 fF, 1.1 ns
 XRI1 H N1 VSS rppd w=1u l=13.46u
 XCI1 N1 VSS cap_cmim w=14.14u l=14.14u
-* isolation, pole 2: 13 kohm into 15 fF and pa_comp's 50 fF pin, 0.85 ns; with pole 1, about 1/200 of the hold's ripple at 2.4 GHz (0.83 mV at ff_hot, 1.8 V peak)
-XRI2 N1 VDET VSS rppd w=1u l=50u
-XCI2 VDET VSS cap_cmim w=3.16u l=3.16u
+* isolation, pole 2: 3.3 kohm into pa_comp's pin (its input stage's gates and swap gates, 0.40 to 0.45 pF at 0.2 to 0.8 V, tt, CLK low), 1.4 ns; with pole 1 the slower pole is about 3.5 ns and the pair takes about 1/300 of the hold's ripple at 2.4 GHz (0.70 to 0.77 mV on the macro at ss_hot and ff_hot)
+XRI2 N1 VDET VSS rppd w=1u l=12.7u
 
 * replica follower: two 20u copies (40 um) at l=0.5u, 20 uA, 0.5 uA/um, four times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(40 x 0.5) = 0.87 mV, 0.98 mV against the follower
 XMR DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2

@@ -27,16 +27,16 @@ VDD4 VDD4 0 {vdd}
 X4 VDD4 0 TM VBN R3 T3 D4 P4 pa_det
 VDD5 VDD5 0 {vdd}
 X5 VDD5 0 0 0 R3 T3 D5 P5 pa_det
-CD4 D4 0 50f
-CP4 P4 0 50f
-CD5 D5 0 50f
-CP5 P5 0 50f
-CD1 D1 0 50f
-CP1 P1 0 50f
-CD2 D2 0 50f
-CP2 P2 0 50f
-CD3 D3 0 50f
-CP3 P3 0 50f
+CD4 D4 0 430f
+CP4 P4 0 430f
+CD5 D5 0 430f
+CP5 P5 0 430f
+CD1 D1 0 430f
+CP1 P1 0 430f
+CD2 D2 0 430f
+CP2 P2 0 430f
+CD3 D3 0 430f
+CP3 P3 0 430f
 .control
 save i(vdd4) i(vdd5) v(d1) v(p1) v(t1) v(d2) v(p2) v(t2) v(d3) v(p3) v(t3) v(x3.g) v(x3.dd)
 tran 10p 60n 0 5p

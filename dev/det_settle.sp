@@ -1,4 +1,4 @@
-* det_settle: pa_det alone, pa_comp's pins as 50 fF each: 1 dB upward steps at 0.7 and 1.8 V peak at RFOUT, VDET's ripple, VREP's answer to VTH steps (dev, not sign-off).
+* det_settle: pa_det alone, pa_comp's pins as 430 fF each (its input capacitance with CLK low): 1 dB upward steps at 0.7 and 1.8 V peak at RFOUT, VDET's ripple, VREP's answer to VTH steps (dev, not sign-off).
 * The RF amplitude ramps up by 1 dB over 1 ns from TS = 25 ns. settle_lo_ns, settle_hi_ns: the latest time after TS at which the
 * one-cycle average of VDET is more than 1 mV from its one-cycle average 40 ns after TS (settle_ns the larger).
 * ripple_lo_mv, ripple_hi_mv: VDET's peak-to-peak over the last 5 cycles (settled) on a sine at 0.79 and 2.02 V peak;
@@ -26,12 +26,12 @@ VT3 T3 0 {0.375*vdd + 0.25*1.8}
 X1 VDD 0 TM VBN RF1 T1 D1 P1 pa_det
 X2 VDD 0 TM VBN RF2 T2 D2 P2 pa_det
 X3 VDD 0 TM VBN RF3 T3 D3 P3 pa_det
-CD1 D1 0 50f
-CP1 P1 0 50f
-CD2 D2 0 50f
-CP2 P2 0 50f
-CD3 D3 0 50f
-CP3 P3 0 50f
+CD1 D1 0 430f
+CP1 P1 0 430f
+CD2 D2 0 430f
+CP2 P2 0 430f
+CD3 D3 0 430f
+CP3 P3 0 430f
 .control
 * one RF cycle is 100 steps of the linearized vectors: averages over whole cycles
 tran 4.16666667p 65n 0 4.16666667p

@@ -1,4 +1,4 @@
-* det_settle_comp: det_settle (dev/det_settle.sp) with today's pa_comp, unclocked (CLK low, TM high), on each pa_det's VDET and VREP in place of 50 fF (dev, not sign-off).
+* det_settle_comp: det_settle (dev/det_settle.sp) with today's pa_comp, unclocked (CLK low, TM high), on each pa_det's VDET and VREP in place of the stand-in capacitors (dev, not sign-off).
 * The RF amplitude ramps up by 1 dB over 1 ns from TS = 25 ns. settle_lo_ns, settle_hi_ns: the latest time after TS at which the
 * one-cycle average of VDET is more than 1 mV from its one-cycle average 40 ns after TS (settle_ns the larger).
 * ripple_lo_mv, ripple_hi_mv: VDET's peak-to-peak over the last 5 cycles (settled) on a sine at 0.79 and 2.02 V peak;

@@ -710,3 +710,92 @@ pa_det alone on dev/det_settle.sp's stimulus (1 dB upward steps at 0.7 and 1.8 V
     and the replica is set by the sinks, outside pa_comp's swap, and a follower's VGS moves by n kT/q
     (WI) or 1/(gm/ID) per unit of relative current. Fix: four branches of two series copies in each
     sink (5 uA a branch, 1.0% a sink): 0.35 and 0.4 mV, 1.1 mV in all; 0.5 ns more settling.
+
+## Comparator input stage (pa_comp; dev/cmp.toml)
+
+Runs: `signoff sim dev/cmp.toml BENCH --corner C [--samples 0] --out /work/runs/cmp/...`;
+cmp_kick (dev/cmp_kick.sp) is the kick bench: each input from a DC source through 5 kohm
+with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD - 0.3 V.
+
+101. **The charge-sampled comparator kicked its pins by 72 to 120 mV a strobe** (the baseline
+    for 80 on the kick bench). What failed: kick_peak_mv 97.9, 71.6, 73.8 and 120.2 and
+    kick_net_mv 13.5, 10.9, 11.8 and 16.5 at tt, ss_cold, ss_hot and ff_hot, against 2 and
+    0.1 mV, with the committed cell of bdc6d25. Cause: 80 (the sampling gates' channel and
+    the sampling caps on the pins). Fix: an input stage inside the swap (an nmos and a pmos
+    pair, cascoded, each into 5 kohm loads and its own sampling caps), so the pins see only
+    the pairs' gates; the sampling, its gates and the StrongARM's kick land on the stage's
+    outputs: kick_peak_mv 0.17, 0.12, 0.13 and 0.27, kick_net_mv 0.017, 0.044, 0.010 and
+    0.046 at tt, ss_cold, ss_hot and ff_hot (after 92 to 95).
+102. **Without cascodes the pairs' Cgd carried the output steps to the pins.** What failed: the
+    first stage (pairs straight into their loads) gave kick_peak_mv 10.8 at tt (CM 0.15 V),
+    kick_net_mv 0.08. Cause: at CLK's fall the stage's outputs dipped by 110 to 160 mV when the
+    sampling gates reconnected them to caps whose top plates (A, B) were still being reset,
+    and the pairs' gate-drain overlap (32 um and 48 um) put that on the pins. Fix: cascodes
+    with their gates on the rails (nmos at VDD, pmos at VSS): 0.59 mV at tt, 1.85 mV at
+    ff_hot.
+103. **The latch's flip reached the pins through the output mux's gate nets.** What failed:
+    -2.9 mV on the pin in the first strobe after the decision changed (tt, CM 0.15 V), 0.5 mV
+    in the others. Cause: the mux after the latch was gated by SWAP and SWB, the nets of the
+    24 um swap gates; Q's swing came through the mux's overlap onto SWB, whose minimum
+    inverter could not hold it, and through the swap gates onto SA, SB. Fix: the mux has its
+    own inverters (SWMB, SWM).
+104. **The sampling gates closed while A was still being reset.** What failed: 1.6 to 1.85 mV
+    at ff_hot, CM 1.02 V. Cause: TK resets the StrongARM as CLK falls and its kick took A to
+    -0.23 V; CS closed 0.3 ns after CLK fell, at that moment, and the floating PA, PB passed
+    the step to the stage's outputs. Fix: CS from CK10, four l=0.5u inverters after CK6
+    (0.8 ns at ff_hot, 1.2 ns at ss_cold): 0.27 mV at ff_hot.
+105. **The sampling caps settled with a 1.5 ns time constant.** What failed: cmp_swap read the
+    16 mV injection as 18.6 mV at ss_cold (the check allows 10 %): the sampled difference
+    fell short of the stage's DC output difference. Cause: 10.4 um caps are 162 fF, not the
+    108 fF meant (cap_cmim is 1.5 fF/um2), and A, B were held at VSS through minimum
+    switches (about 2 kohm at ss_cold) in series with the caps. Fix: 8.5 um caps (108 fF)
+    and 2 um resets: a 1.1 ns time constant, 16.06 to 16.38 mV read at the four corners.
+106. **The swap bench's fixed injection on A would shrink by the stage's gain.** What failed:
+    benches/cmp_swap.py stepped a fixed charge onto A (CK VK, 16 mV of input through one
+    216 fF cap at gain 1); with the stage ahead of A and 108 fF caps the same charge stands
+    for 16 mV x 2 / gain_16mv, 4.3 to 6.8 mV (gain_16mv, the stage's transfer at CM 0.5 V,
+    is 4.7 to 7.4 over the corners), and the 10 % check would fail (computed, not run). Fix: the bench finds the stage's output differences at 16 mV of input by an
+    operating point of the same part and sets VK from them and the caps' areas and
+    perimeters; the injection still lands on A, inside the swap, and still reads 16 mV.
+107. **A cmp_offset sample now costs 38 to 88 s of CPU (open; adds to 44).** What failed: the
+    bench's cost, against 33 to 41 s on average with the committed cell. Cause: the input
+    stage's 20-odd devices and its continuous currents in every time step. Not fixed.
+
+## Detector and comparator on the macro (benches/detector.py; dev/det.toml)
+
+108. **VDET lagged the hold by 20 mV and settled with about 6 ns on the macro.** What failed: the
+    two cells above together in the detector bench (nominal, 14 ns dwells): kick_mv 4.6 to 5.7 mV
+    and ripple_mv 3.0 to 3.8 mV at the four corners, settle_ns against a reference that had not
+    settled; VDET 20 mV below H 2 ns after code 7's step, 7 mV at 14 ns, 4 mV at 20 ns (ss_hot,
+    a hand run of the bench's deck). Cause: pa_comp's input stage puts 0.40 to 0.45 pF on each
+    pin with CLK low (its pairs' and swap gates' capacitance, an AC run at 0.2, 0.5 and 0.8 V, tt),
+    not the 50 fF that the block benches assumed, so the 13 kohm second pole ran at about 6 ns;
+    the "kick" and "ripple" were VDET still rising through the probe and the read windows. Fix:
+    the second pole 3.3 kohm into the pin alone (no capacitor of its own); the block benches'
+    stand-ins 430 fF. On the macro with 20 ns dwells (nominal, ss_hot and ff_hot): settle_ns
+    17.5 and 16.1, ripple_mv 0.70 and 0.77, kick_mv 0.61 and 0.19. Tried: 2 kohm / 200 fF and
+    2 kohm into the pin, settle_ns 14.9 and 12.6 but ripple_mv 1.2 and 2.2; the committed pa_det
+    of bdc6d25 with the new pa_comp, settle_ns 19.2 and 18.7, ripple_mv 21 and 29, kick_mv 2.8
+    and 1.3. Each `signoff sim dev/det.toml detector --corner C --samples 0 -j 1` on a copy of
+    the tree with that cell. The dwells stay at 20 ns, since VDET settles in 16 to 18 ns.
+109. **The detector bench's phase 1 cost about 0.9 s of CPU a simulated nanosecond.** What
+    failed: bench_cpu's 150 s a sample (255 s at tt, nominal, the machine otherwise idle: phase
+    1's 224 ns about 200 s in 195,000 iterations, phase 2's 35 strobes about 55 s). Cause: device
+    evaluation (88 % of the time is matrix load) at steps that the 2.4 GHz waveforms set; a
+    B-source drive without the pulses' breakpoints (-2.5 % iterations) and a 10 ps largest step
+    (-0.7 %) gave nothing. Fix: phase 1 by trapezoidal integration (-28 % iterations at the
+    same reltol) and a kick probe of one strobe (14 ns in place of 27). Against gear at reltol
+    3e-4 (the reference) trapezoidal integration at 2e-3 reads VDET and the predictions 0.32 to
+    0.54 mV high at every code, a spread of 0.14 mV across the codes (gear at 2e-3: -0.27 to
+    +0.36 mV), and the true power 0.006 to 0.017 dB above gear's at 2e-3; the common part goes
+    into the calibration constant. Phase 2 stays on gear: its 16 searches ended alike under both
+    methods at tt, but its decisions were not compared finer than the 2 mV step. Hand runs of the
+    bench's deck at tt on the committed cells of bdc6d25 (phase 1 alone, `rusage everything`).
+    Open: the dwells stay at 20 ns (108), and pa_comp's input stage costs time in every step.
+110. **cmp_offset cost 48 to 80 s of CPU a sample with the input stage (107).** What failed: the
+    bench's cost, three ss_cold samples at reltol 1e-4: 54, 80 and 69 s (35 to 45 strobes),
+    with other runs on the machine. Cause: 107. Fix: reltol 3e-4: 49, 48 and 49 s; of the
+    eighteen trips (three common modes, two polarities, three samples) three read one code
+    (1/16 mV) away from 1e-4's and the rest alike, offset_mv 0.000, 0.125 and 0.094 mV against
+    0.000, 0.094 and 0.063 mV. `signoff sim dev/cmp.toml cmp_offset --corner ss_cold
+    --samples 3 -j 2` on two copies of the tree, one at each reltol.
