@@ -170,23 +170,23 @@ Runs named below:
        moves both turn-ons in opposite directions (doc/failures.md 76). vd_on has its three
        recorded attempts (pending).
    * - H3: the detector row leaves out what a tester meets
-     - The detector bench prints settle_ns, kick_mv (a two-strobe probe at code 7 under
+     - The detector bench prints settle_ns, kick_mv (a one-strobe probe at code 7 under
        the RF) and ripple_mv on det_err's own runs; project rows det_settle, det_kick,
        det_ripple (every corner, 20 samples, every sample); det_loop at ss_cold in the
-       sign-off, tt by `make loop`.
-     - Missed (pending): settle 19.13 to 19.76 ns (a lower bound: the reference is the
-       20 ns dwell's end), kick 3.56 to 4.73 mV, ripple 21.2 to 31.3 mV over the
-       corners (whole run of c093218). pa_comp's charge sampling draws 5 to 32 fC from each
-       input at each CLK edge (doc/failures.md 80), so an isolation in pa_det alone cannot
-       hold 1 mV a strobe; the isolated, faster hold tried broke the searches and was
-       reverted (doc/failures.md 81, 82; doc/attempts/det_settle-1.md, det_kick-1.md,
-       det_ripple-1.md). det_loop 0.54 dB at ss_cold, code 0 (whole run of c093218; missed, pending); tt 0.38 dB by `make loop` (runs of 491aefc and b3c5f51, the same cells).
+       sign-off, tt by `make loop`. pa_comp has an input stage inside its swap, so its
+       sampling no longer takes charge from VDET (dev/cmp_kick.sp); pa_det's hold sits
+       behind a two-pole RC and VDET is its output (doc/failures.md 91 to 110).
+     - Whole run of b658552 (README): kick 0.17 to 0.71 mV and ripple 0.68 to 0.81 mV over the corners'
+       80 samples, met; det_loop 0.0994 dB at ss_cold (met); settle 16.05 to 17.78 ns (missed,
+       pending; a lower bound, the reference being the 20 ns dwell's end;
+       doc/attempts/det_settle-1.md, -2.md). Before: kick 3.56 to 4.73 mV, ripple 21.2 to
+       31.3 mV, det_loop 0.54 dB (whole run of c093218).
    * - H4: the whole run has no room for the drawn core
      - det_loop at ss_cold only; the README's CPU table and the whole run's time.
-     - The whole run took 1 h 0 min 39 s on 8 cores (458 CPU-minutes; run of c093218) against
-       the plan's 45 minutes (pending: ci_budget); the detector 198 to 292 (means of 20 at the four corners) s a sample against
-       150 s, since phase 1 cannot shorten while VDET settles in 19 to 20 ns (pending:
-       bench_cpu).
+     - The whole run of b658552 took 1 h 28 min 30 s on 8 cores against the plan's 45 minutes
+       (pending: ci_budget; doc/attempts/ci_budget-2.md); the detector 287 to 380 (means of 20 at the four corners) s a sample
+       against 150 s, since its dwells stay at 20 ns while VDET settles in 16 to 18 ns and
+       pa_comp's input stage costs time in every step (pending: bench_cpu).
    * - H5: the specification's own measurement has no tests
      - benches/power.py, the pout bench's post script: pout, PAE, each supply's DC power,
        hd2, hd3, vd_on and the coil losses from the last 10 whole cycles; tests in
@@ -203,7 +203,8 @@ Runs named below:
      - The bench reruns a sample whole with another rshunt after a numerical stop in a
        phase-2 decision and prints retried (benches/detector.py); det_err at ff_hot and
        ss_cold with three further seeds (11, 12, 13).
-     - Seed 11: all 20 samples ran at ff_hot (0.724 dB, one rerun) and ss_cold (0.706 dB);
+     - On the detector cells of bdc6d25 (not rerun on those of b658552, whose 80 samples of
+       the sign-off's seed ran with no reruns): seed 11: all 20 samples ran at ff_hot (0.724 dB, one rerun) and ss_cold (0.706 dB);
        seed 12: 5 samples at ff_hot (0.730 dB over those, three reruns) and 8 at ss_cold
        (0.692 dB); seed 13: 2 and 2 (0.739, 0.704 dB); seeds 12 and 13 were stopped
        unfinished. Every stop came at ff_hot, about 0.75 ns after CLK reached pa_comp, and
@@ -220,13 +221,14 @@ Runs named below:
        (doc/failures.md 75).
    * - J3: settling to 1 mV in 10 ns and 1 mV of ripple cannot both hold on a peak hold
      - As H3: det_settle, det_ripple and det_kick on det_err's runs at every corner.
-     - Missed, as H3: the hold as it stands settles in 19 to 20 ns with 21 to 31 mV of
-       ripple; the two-pole isolation tried gave 12.3 to 12.6 ns and 3.5 to 4.2 mV but broke
-       the searches (doc/attempts/det_settle-1.md, det_ripple-1.md).
+     - As H3: the ripple and the kick are met behind the RC and the buffered comparator,
+       and the settling is not (16 to 18 ns); faster RCs tried gave 12.6 to 14.9 ns with 1.2
+       to 2.2 mV of ripple (doc/failures.md 98, 108; doc/attempts/det_settle-2.md).
    * - J4: the detector's CPU was counted from a round 100 ns
      - The README's CPU table from the whole run's cpu_s, against 150 s a sample.
-     - 198 to 292 (means of 20 at the four corners) s a sample (run of c093218); phase 1 keeps its 20 ns dwells (pending:
-       bench_cpu, ci_budget).
+     - 287 to 380 (means of 20 at the four corners) s a sample (whole run of b658552, all eight cores busy); phase 1 by
+       trapezoidal integration saves 28 % of its iterations (doc/failures.md 109); its
+       dwells stay at 20 ns (pending: bench_cpu, ci_budget).
    * - Second review, case 1: alternate-strobe swapping (as F6)
      - See F6 and the section below.
      - As F6.

@@ -102,88 +102,66 @@ design, and the design-only bench dev/stage_top.sp varies them.
 
 Schematic (the core is not drawn yet), nominal devices unless a row takes mismatch. Every
 figure below comes from one whole sign-off run, `signoff run signoff/osapa24.toml`, through
-`.ci/run` (`make test`, CI=true, empty HOME) on a clean clone of commit c093218,
-2026-12-24 01:26:38 to 02:27:17 UTC, at the corner named; pout's figures come from the
+`.ci/run` (`make test`, CI=true, empty HOME) on a clean clone of commit b658552,
+2026-12-24 08:33:55 to 10:02:25 UTC, at the corner named; pout's figures come from the
 project's power measurement, `benches/power.py`. vd_on and drain efficiency are printed at
-every corner and judged at tt. The verdict of that run was SIGNOFF FAIL, for its planted
-faults alone: the patch no_bank_bias no longer applied to the re-commented pa_core.sp, and
-defeat_swap.patch had lost its first lines saying it is a deliberate test bug; every spec
-item that failed was on the pending list. Both patches are mended in d34d4c9 and checked by
-hand (below); the whole run was not repeated. doc/design_review.rst says which review
-finding each row covers.
+every corner and judged at tt. The verdict of that run was SIGNOFF OPEN: every spec item
+that failed is on the pending list, and both planted faults were caught (faults 2 of 2).
+doc/design_review.rst says which review finding each row covers.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| pout (dBm) | >= 13 | 15.36 | 14.85 | 13.20 | 15.70 | met (plan: 13.8; ss_hot short, pending stage_targets) |
-| pae (%) | >= 22 | 27.5 | 29.6 | 24.6 | 25.4 | met (plan: 25; ss_hot short) |
-| pdc (mW, tt) | <= 150 | 121.7 | (100.1) | (81.4) | (142.7) | met (plan: 100; pending stage_targets) |
-| wake (ns) | <= 200 | 35.0 | 63.3 | 107.9 | 24.2 | met |
-| ipd (uA, ff_hot) | <= 2 | - | - | - | 0.95 | met |
-| vds_peak (V, at 0.95 V) | <= 3.7 | 2.00 | 1.88 | 1.67 | 2.09 | met |
-| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.46 | 0.73 | 0.58 | 0.77 | met (all 80 samples ran; one tt sample rerun, H6) |
-| hd3 (dBc, stretch) | <= -35 | -24.1 | -25.2 | -32.1 | -23.3 | missed (stretch) |
-| pae_typical (%, stretch) | >= 35 | 27.5 | - | - | - | missed (stretch) |
+| pout (dBm) | >= 13 | 15.30 | 14.76 | 13.14 | 15.66 | met (plan: 13.8; ss_hot short, pending stage_targets) |
+| pae (%) | >= 22 | 27.2 | 29.2 | 24.3 | 25.2 | met (plan: 25; ss_hot short) |
+| pdc (mW, tt) | <= 150 | 121.4 | (99.6) | (81.3) | (142.7) | met (plan: 100; pending stage_targets) |
+| wake (ns) | <= 200 | 34.6 | 62.9 | 107.1 | 23.8 | met |
+| ipd (uA, ff_hot) | <= 2 | - | - | - | 1.02 | met |
+| vds_peak (V, at 0.95 V) | <= 3.7 | 2.01 | 1.88 | 1.68 | 2.10 | met |
+| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.40 | 0.90 | 0.77 | 1.07 | met (all 80 samples ran, none rerun) |
+| hd3 (dBc, stretch) | <= -35 | -24.3 | -25.2 | -31.8 | -23.6 | missed (stretch) |
+| pae_typical (%, stretch) | >= 35 | 27.2 | - | - | - | missed (stretch) |
 | model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
-| project: hd2 (dBc) | <= -30 | -33.1 | -30.5 | -31.7 | -31.2 | met |
-| project: vd_on (V, tt) | <= 0.3 | 1.13 | (1.07) | (0.95) | (1.21) | missed (pending; three attempts) |
-| project: drain_eff (%, tt) | >= 55 | 41.2 | (41.9) | (35.6) | (40.0) | missed (pending) |
-| project: output coils' loss (dB; plan, not a row) | <= 1.8 at tt | 2.18 | 2.20 | 2.16 | 2.19 | over (pending stage_targets) |
-| project: output coils' power (mW: LF1 + LF2 + LB + LD) | - | 22.4 (6.72 + 7.38 + 7.69 + 0.60) | 20.1 | 13.5 | 24.4 | - |
-| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.6 | 26.4 | 21.5 | 47.0 | over (pending stage_targets) |
-| project: driver coils' power (mW) | - | 12.8 | 9.7 | 7.2 | 14.7 | - |
+| project: hd2 (dBc) | <= -30 | -33.0 | -30.6 | -31.8 | -31.0 | met |
+| project: vd_on (V, tt) | <= 0.3 | 1.12 | (1.06) | (0.94) | (1.20) | missed (pending; three attempts) |
+| project: drain_eff (%, tt) | >= 55 | 40.7 | (41.3) | (35.1) | (39.6) | missed (pending) |
+| project: output coils' loss (dB; plan, not a row) | <= 1.8 at tt | 2.22 | 2.25 | 2.21 | 2.23 | over (pending stage_targets) |
+| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.5 | 26.4 | 21.4 | 46.8 | over (pending stage_targets) |
 | project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.64 | 2.38 | 2.21 | 2.87 | met |
-| project: lv_stress (V, at 0.95 V) | <= 1.45 | 1.37 | 1.30 | 1.24 | 1.448 | met |
+| project: lv_stress (V, at 0.95 V) | <= 1.45 | 1.37 | 1.30 | 1.24 | 1.443 | met |
 | project: duty_low, duty_high (%, at 0.95 V) | 45 to 55 | 50.0-54.2 | 52.1-54.2 | 50.0-52.1 | 52.1-54.2 | met |
-| project: gate_low (V, code walk) | >= -0.2 | -0.03 | +0.10 | +0.20 | -0.14 | met |
-| project: gate_low_en (V, enable edge) | >= -0.2 | -0.05 | +0.08 | +0.17 | -0.16 | met |
-| project: bank_off (V) | >= -0.2 | 0.17 | 0.15 | 0.24 | 0.19 | met |
-| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.59 | 6.29 | 7.84 | 6.52 | met |
-| project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.053 | 0.325 | 0.314 | 0.124 | met |
-| project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0 | 0.063 | 0.063 | 0 | met |
-| project: det_settle (ns, every sample of 20) | <= 10 | 19.48-19.63 | 19.56-19.76 | 19.43-19.58 | 19.13-19.30 | missed (pending) |
-| project: det_kick (mV, every sample of 20) | <= 1 | 3.57-4.09 | 3.56-4.16 | 4.08-4.73 | 3.58-3.91 | missed (pending) |
-| project: det_ripple (mV, every sample of 20) | <= 1 | 26.5-27.3 | 22.5-23.4 | 21.2-22.1 | 30.3-31.3 | missed (pending) |
-| project: det_loop (dB, nominal, ss_cold) | <= 0.1 | (0.38, code 0: runs of 491aefc and b3c5f51; `make loop`) | 0.54 (code 0; parts 0.54, 0.38, 0.11) | - | - | missed (pending) |
-| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project: gate_low (V, code walk) | >= -0.2 | -0.04 | +0.10 | +0.19 | -0.14 | met |
+| project: gate_low_en (V, enable edge) | >= -0.2 | -0.06 | +0.08 | +0.17 | -0.16 | met |
+| project: bank_off (V) | >= -0.2 | 0.17 | 0.14 | 0.24 | 0.18 | met |
+| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.57 | 6.26 | 7.86 | 6.51 | met |
+| project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.19 | 0.13 | 0.29 | 0.34 | met |
+| project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0.031 | 0.063 | 0.031 | 0.031 | met |
+| project: det_settle (ns, every sample of 20) | <= 10 | 16.89-17.34 | 16.94-17.78 | 17.32-17.72 | 16.05-16.42 | missed (pending) |
+| project: det_kick (mV, every sample of 20) | <= 1 | 0.41-0.52 | 0.43-0.71 | 0.57-0.71 | 0.17-0.23 | met |
+| project: det_ripple (mV, every sample of 20) | <= 1 | 0.74-0.80 | 0.69-0.81 | 0.68-0.74 | 0.73-0.79 | met |
+| project: det_loop (dB, nominal, ss_cold) | <= 0.1 | - | 0.0994 (code 4; parts 0.060, 0.099, 0.069) | - | - | met |
+| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.33 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
-| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.28 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.26 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 
-Figures in brackets are printed at that corner but not judged there. det_err's figures are
-the mean plus 3 times the sample standard deviation of each corner's err_db, computed from
-the samples' logs of that run. The output coils' loss is 10 log10((P_out + P_coils)/P_out)
-with P_coils the power in the series resistance of LF1, LF2, LB and LD (benches/power.py).
-The cells are those of the run of b3c5f51 (the output stage, driver, detector and
-comparator were re-commented, not changed), and every figure that both runs print agrees but det_err at ss_cold (0.73 dB here, 0.71 dB
-there; the detector bench gained its kick probe and rerun in between). det_settle is
-measured against VDET's level at the end of each 20 ns dwell, so a figure near 19.5 ns says
-that VDET did not settle within the dwell: the true settling is longer (dev/det_settle.sp at
-tt: 4 mV short of final 20 ns after a 1 dB step, doc/attempts/det_settle-1.md).
+Figures in brackets are printed at that corner but not judged there. det_err's, cmp_offset's
+figures are the mean plus 3 times the sample standard deviation of each corner's samples,
+computed from the samples' logs of that run. The output coils' loss is 10 log10((P_out +
+P_coils)/P_out) with P_coils the power in the series resistance of LF1, LF2, LB and LD
+(benches/power.py). Against the run of c093218 the output figures moved by up to 0.07 dB
+(pout at ss_hot 13.14 against 13.20 dBm): pa_det's tap now loads RFOUT with about 180 fF
+against 120 fF (doc/failures.md 97). det_err at ff_hot rose from 0.77 to 1.07 dB: the new
+hold's transfer moves with the corners (G_F x t -4.9 % at ff_hot against tt, note 97) after a
+calibration at tt. det_settle is measured against VDET's level at the end of each 20 ns dwell,
+so it is a lower bound of the settling. The detector's per-code errors and harmonic shares of
+the earlier runs (cells of bdc6d25) are in git history; they were not recomputed for these cells.
 
-Planted faults, checked by hand on d34d4c9 (each patch applied to a copy, its row's bench
-at the four corners with `signoff sim`): no_bank_bias gives bank_off -0.46, -0.57, -0.48 and -0.35 V at tt, ss_cold, ss_hot and
-ff_hot against the row's -0.2 V (`signoff sim signoff/osapa24.toml pout --corner
-tt,ss_cold,ss_hot,ff_hot` on the patched copy), and defeat_swap gives swap_resid 16.72,
-16.66, 16.72 and 16.91 mV against 0.25 mV (cmp_swap likewise): both caught. The
-sign-off's own faults check on them has not run since the mend.
-
-Further mismatch seeds (design review H6), `signoff sim signoff/osapa24.toml detector
---corner C --samples 20 --seed S` on the same cells, figure from the samples that ran:
-seed 11 ran 20 of 20 at ff_hot (0.724 dB, one sample rerun) and 20 of 20 at ss_cold
-(0.706 dB); seed 12 ran 5 at ff_hot (0.730 dB, three reruns) and 8 at ss_cold (0.692 dB);
-seed 13 ran 2 and 2 (0.739 and 0.704 dB). Seeds 12 and 13 were stopped unfinished for time,
-so their figures stand on few samples. Each stop was numerical, in a phase-2 decision at
-ff_hot; the bench reran the sample whole with another rshunt and every rerun ran through
-(doc/failures.md 83; the cause is open, pending H6).
-
-det_err per code in the run of adb59a0 (mean over the samples of P_det - P_true, dB, codes 0 to 7; the detector's cells are the same, its calibration unchanged):
-tt -0.22 -0.24 -0.25 -0.24 -0.20 -0.14 -0.05 -0.00; ss_cold -0.28 -0.22 -0.14 -0.06
-+0.21 +0.36 +0.51 +0.63; ss_hot -0.06 -0.14 -0.22 -0.29 -0.27 -0.20 -0.07 +0.02; ff_hot -0.41
--0.41 -0.47 -0.51 -0.55 -0.54 -0.58 -0.61 (19 samples at ss_cold and ff_hot).
-The harmonics' share (harm_db, the peak of RFOUT over its fundamental) spans -0.17 to +0.52 dB at tt, -0.36 to +0.82 dB at ss_cold, -0.23 to +0.63 dB at ss_hot
-and +0.01 to +0.16 dB at ff_hot;
-mV per dB at code 0 is 17.1 to 39.1 over the corners and samples. The committed calibration is
-c_cal_db = -0.1328 (`make cal`, tt, nominal). Crossings of supplies, process and passives:
-doc/crossings.md.
+Further mismatch seeds (design review H6) were run on the detector cells of bdc6d25, `signoff
+sim signoff/osapa24.toml detector --corner C --samples 20 --seed S`: seed 11 ran 20 of 20 at
+ff_hot (0.724 dB, one sample rerun) and 20 of 20 at ss_cold (0.706 dB); seed 12 ran 5 at
+ff_hot (0.730 dB, three reruns) and 8 at ss_cold (0.692 dB); seed 13 ran 2 and 2 (0.739 and
+0.704 dB), stopped unfinished for time. They have not been run on today's pa_det and pa_comp
+(pending H6). The committed calibration is c_cal_db = -0.1613 (`make cal`, tt, nominal).
+Crossings of supplies, process and passives: doc/crossings.md.
 
 ## Set up and run
 
@@ -216,10 +194,11 @@ machine, and runs `make test`.
 ## CPU time of one run of each bench
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
-thread a run). The detector, detector_loop, cmp_offset and cmp_swap figures are the
-benches' own `cpu_s` in the whole run of c093218 below; pout, wake, pdown and vpeak are the
-user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each (pdown at
-ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine.
+thread a run). The detector, detector_loop and cmp_offset figures are the benches' own
+`cpu_s` in the whole run of b658552 below, with all eight cores busy (a sample costs about a
+third more than on an idle machine: 234 s at tt, nominal, alone beside three others); pout, wake,
+pdown and vpeak are the user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt`
+each (pdown at ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine.
 
 | bench | corner | CPU s | plan (architecture.md, CI budget) |
 |---|---|---|---|
@@ -227,23 +206,22 @@ ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine
 | wake | tt | 126 | <= 60 (over: doc/attempts/wake_cpu-1.md) |
 | pdown | ff_hot | 59 | - |
 | vpeak | tt, 0.95 V, with the enable edge | 182 | <= 240 |
-| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 292 / 266 / 198 / 213 (tt holds one sample rerun, 528 s) | <= 150 (over: pending bench_cpu) |
-| detector_loop | ss_cold, nominal, parts 0, 1, 2 (codes 0-2; 3-5 and 6-7 after a lead-in) | 820, 1017, 872 | <= 900 (part 1 over) |
-| cmp_offset | one sample, mean of 20 at each corner | 33.4 / 35.7 / 33.7 / 41.4 | - |
-| cmp_swap | tt / ss_cold / ss_hot / ff_hot | 26.7 / 30.4 / 30.4 / 24.5 | - |
+| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 305 / 303 / 287 / 380 | <= 150 (over: pending bench_cpu) |
+| detector_loop | ss_cold, nominal, parts 0, 1, 2 | 1436, 1746, 1452 | <= 900 (over) |
+| cmp_offset | one sample, mean of 20 at each corner | 59.5 / 58.2 / 41.8 / 39.0 | - |
 
-The last whole run (`.ci/run` on a clean clone of c093218 with CI=true and an empty HOME:
+The last whole run (`.ci/run` on a clean clone of b658552 with CI=true and an empty HOME:
 installs, unit tests (30 passed), `signoff run` with its planted faults, the pending list;
-2026-12-24 01:26:38 to 02:27:17 UTC, nothing else running) took 1 h 0 min 39 s of wall time
-on 8 cores and 458 minutes (27,501 s) of user CPU, against the plan's 45 minutes before the
-core is drawn (pending: ci_budget). The sign-off ran the locked rows' benches first; the
-last detector sample ended about 02:13, 47 minutes in (80 samples, about 323 CPU-minutes:
-the detector's phase 1 keeps its 20 ns dwells while VDET settles in 19 to 20 ns, and the
-kick probe adds 27 ns); then det_loop's three runs at ss_cold (its tt runs left the
-sign-off) with the comparator's 80 samples beside them, until 02:27. The planted faults
-did not run (above). The run of b3c5f51 with det_loop at two corners took 56 min 40 s and
-444 CPU-minutes; the detector's samples there cost 167 to 218 s on average, here 198 to 292 s, with the
-kick probe's 27 ns and one rerun at tt.
+2026-12-24 08:33:55 to 10:02:25 UTC, nothing else running) took 1 h 28 min 30 s of wall
+time on 8 cores against the plan's 45 minutes before the core is drawn (pending: ci_budget;
+doc/attempts/ci_budget-2.md); its total user CPU was not recorded. The sign-off ran the
+locked rows' benches first; the 80 detector samples (about 425 CPU-minutes by their cpu_s)
+ended about 57 minutes in; det_loop's three runs at ss_cold and the comparator's 80 samples
+(about 66 CPU-minutes) followed. Against the run of c093218 (1 h 0 min 39 s, the detector
+198 to 292 s a sample): phase 1 runs by trapezoidal integration and its kick probe is one
+strobe (doc/failures.md 109), but its dwells stay at 20 ns (VDET settles in 16 to 18 ns),
+and pa_comp's input stage and pa_det's RC add to every time step of the detector and the
+comparator's benches (doc/failures.md 107, 110).
 ## Files
 
 | path | what |
