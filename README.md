@@ -51,7 +51,7 @@ The macro, `osapa24` in `top/osapa24.sp`:
 | RFOUT | RF out | single-ended, into the 50 ohm load |
 | EN | VDD logic | 1 transmit, 0 power-down (RF drive may still be present) |
 | CODE2..CODE0 | VDD logic | power code: 7 full power (every Cx unit out), 0 least |
-| TM | VDD logic | 1 test mode: detector and comparator on |
+| TM | VDD logic | 1 test mode: detector and comparator on; a level search starts at least 5 us after TM rises (pa_det's VB settles within 1 mV with 88 kohm x 10 pF; cells/pa_det.sp) |
 | CLK | VDD logic | tester clock; in test mode its rising edge strobes the comparator (the direct sub-mode, which the sequencer will keep) |
 | POL | VDD logic | comparator input-swap polarity, held for a whole level search; a tester finds the VTH trip level in both polarities and averages them (doc/design_review.rst, F6) |
 | VTH | analog in | tester-set comparator level, 0 to VDD |
