@@ -55,7 +55,7 @@ XRI2 N1 VDET VSS rppd w=1u l=12.7u
 * replica follower: two 20u copies (40 um) at l=0.5u, 20 uA, 0.5 uA/um, four times the detector's density, so the deficits' PTAT parts cancel; Vt sigma 3.9/sqrt(40 x 0.5) = 0.87 mV, 0.98 mV against the follower
 XMR DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
 XMRB DD VTH VREP VSS sg13_lv_nmos w=20u l=0.5u ng=2
-* replica sink 20 uA: four branches of two series diode copies, as the detector's; VREP (unfiltered, pa_comp's 50 fF pin) settles within 0.02 mV 4 ns after a 64 mV VTH step (dev/det_settle.sp)
+* replica sink 20 uA: four branches of two series diode copies, as the detector's; VREP (unfiltered) drives pa_comp's 0.43 pF pin: 4 ns after a 64 mV VTH step it is 0.88 mV (ss_cold) and 1.89 mV (ff_hot) from its level (dev/det_settle.sp; doc/failures.md 111)
 XMRS1 VREP NB R1 VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRS2 R1 NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRS3 VREP NB R3 VSS sg13_lv_nmos w=2u l=1u ng=1

@@ -196,7 +196,7 @@ machine, and runs `make test`.
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
 thread a run). The detector, detector_loop and cmp_offset figures are the benches' own
 `cpu_s` in the whole run of b658552 below, with all eight cores busy (a sample costs about a
-third more than on an idle machine: 234 s at tt, nominal, alone beside three others); pout, wake,
+third more than with fewer runs beside it: 234 s at tt, nominal, with three other runs on the machine); pout, wake,
 pdown and vpeak are the user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt`
 each (pdown at ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine.
 

@@ -766,7 +766,7 @@ with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD -
 108. **VDET lagged the hold by 20 mV and settled with about 6 ns on the macro.** What failed: the
     two cells above together in the detector bench (nominal, 14 ns dwells): kick_mv 4.6 to 5.7 mV
     and ripple_mv 3.0 to 3.8 mV at the four corners, settle_ns against a reference that had not
-    settled; VDET 20 mV below H 2 ns after code 7's step, 7 mV at 14 ns, 4 mV at 20 ns (ss_hot,
+    settled; VDET 20 mV below H 2 to 3 ns after code 7's step, 9 mV at 14 ns, 4 mV at 20 ns (ss_hot,
     a hand run of the bench's deck). Cause: pa_comp's input stage puts 0.40 to 0.45 pF on each
     pin with CLK low (its pairs' and swap gates' capacitance, an AC run at 0.2, 0.5 and 0.8 V, tt),
     not the 50 fF that the block benches assumed, so the 13 kohm second pole ran at about 6 ns;
@@ -799,3 +799,13 @@ with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD -
     (1/16 mV) away from 1e-4's and the rest alike, offset_mv 0.000, 0.125 and 0.094 mV against
     0.000, 0.094 and 0.063 mV. `signoff sim dev/cmp.toml cmp_offset --corner ss_cold
     --samples 3 -j 2` on two copies of the tree, one at each reltol.
+111. **On pa_comp's real pin, VREP and the hold settle slower than on the 50 fF stand-in (open).**
+    What fails: dev/det_settle.sp with 430 fF on each pin: VREP 0.88 mV (ss_cold) and 1.89 mV
+    (ff_hot) from its level 4 ns after a 64 mV VTH step, against 0.5 mV (0.02 mV on 50 fF);
+    settle_ns against the level 40 ns after a 1 dB step 18.1 and 24.4 ns (ss_cold, 0.7 and 1.8 V
+    peak) and 15.8 and 21.9 ns (ff_hot), ripple_mv 0.28 and 0.52 (`signoff sim dev/det.toml
+    det_settle --corner C --out /work/runs/ds2_C`). Cause: 108; the replica's 20 uA slews the
+    0.43 pF pin at about 46 mV/ns and its gm charges it with about 0.7 ns. A search moves VTH by
+    64 mV only while it brackets, and by 2 to 4 mV near its trip, where the error scales down;
+    the whole run's det_loop (0.0994 dB at ss_cold) holds it. Not fixed: a smaller pin capacitance
+    in pa_comp's input stage, or more replica current within pa_det's 50 uA.

@@ -4,14 +4,15 @@ What changed (kept; doc/failures.md 91 to 100, 101 to 107, 108): pa_det's hold o
 node H (a 160 um, l=0.5u follower at 20 uA, CH 0.5 pF, the tap's DC through 1 kohm from a 10 pF
 VB, the sinks' gate NB and the followers' drain DD stiffened), VDET behind a two-pole RC
 (3.5 kohm into 300 fF, then 3.3 kohm into pa_comp's pin); pa_comp with a complementary cascoded
-input stage inside its swap, so its sampling no longer kicks the pins (0.07 to 0.27 mV on the
+input stage inside its swap, so its sampling no longer kicks the pins (0.06 to 0.27 mV on the
 kick bench against 72 to 120 mV); the bench's phase 2 holds H.
 
 Figure (the detector bench, nominal, 20 ns dwells): settle_ns 17.04 (tt), 17.40 (ss_cold),
 17.45 (ss_hot), 16.14 ns (ff_hot); with it ripple_mv 0.75, 0.75, 0.70 and 0.77 mV and kick_mv
 0.41, 0.58, 0.61 and 0.19 mV, both within their 1 mV. pa_det alone with 50 fF pins (the cell's
 first cut, second pole 13 kohm): 9.1 to 11.9 ns at 0.7 V peak and 12.4 to 16.1 ns at 1.8 V
-peak. Faster RCs on the macro (2 kohm / 200 fF and 2 kohm into the pin): 14.85 (ss_hot) and
+peak. pa_det alone on 430 fF pins (the committed cell, against the level 40 ns after the step): 18.1 and 24.4 ns at
+ss_cold, 15.8 and 21.9 ns at ff_hot, at 0.7 and 1.8 V peak (doc/failures.md 111). Faster RCs on the macro (2 kohm / 200 fF and 2 kohm into the pin): 14.85 (ss_hot) and
 12.59 ns (ff_hot), with ripple_mv 1.21 and 2.16 mV.
 
 Why it stays short of 10 ns (doc/failures.md 98): the follower's Cgs puts G's swing on the
