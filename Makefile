@@ -4,15 +4,18 @@ SHELL := /bin/bash
 CONFIG := signoff/osapa24.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
-BENCHES := pout wake pdown vpeak cmp_offset cmp_swap detector
+BENCHES := pout wake pdown vpeak rf_idle cmp_offset cmp_swap detector
 # the crossings that the four corners do not pair (doc/crossings.md), in dev/cross.toml
 CROSS := dev/cross.toml
 CROSSINGS := x_ss_cold_hi x_ff_hot_lo x_ff_hot_wcs x_ss_hot_bcs
 CORNERS := tt ss_cold ss_hot ff_hot
-# the vpeak row holds at VDDPA = 0.95 V (its `at` in the locked limits)
-AT = $$([ $$b = vpeak ] && echo --at vdd_pa=0.95)
+# the vpeak row holds at VDDPA = 0.95 V (its `at` in the locked limits); rf_idle runs with the
+# coils lossless in series and with their full DC resistance (its row's `at`)
+AT = $$(case $$b in vpeak) echo --at vdd_pa=0.95;; rf_idle) echo --at coil_rfrac=0,1;; esac)
+# the idle macro's small-signal stability (dev/idle_ac.sp) at 72 crossings
+IDLE_AT := --corner tt,ss_hot,ff_hot --at temp=-40,27,85 --at vdd=1.08,1.32 --at vdd_pa=0.85,0.95 --at coil_rfrac=0,1
 
-.PHONY: all tables tt corners mc cal crossings loop test unit core model burst selftest clean
+.PHONY: all tables tt corners mc cal crossings idle loop test unit core model burst selftest clean
 
 all: tt
 
@@ -44,6 +47,10 @@ crossings:
 	@set -e; for c in $(CROSSINGS); do for b in pout wake cmp_offset cmp_swap detector_uncal; do \
 	  $(SIGNOFF) sim $(CROSS) $$b --corner $$c --samples 0; done; done; \
 	for c in x_ss_cold_hi x_ff_hot_wcs; do $(SIGNOFF) sim $(CROSS) vpeak --corner $$c --samples 0; done
+
+# the enabled macro with no RF drive, small signal: each port's least conductance (dev/idle.toml)
+idle:
+	$(SIGNOFF) sim dev/idle.toml idle_ac $(IDLE_AT)
 
 # the detector's one-point calibration (generated: benches/detector_cal.txt)
 cal:

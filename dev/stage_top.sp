@@ -34,8 +34,11 @@ XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1D G2D pa_drv m2={g_m2} w1={g_w
 * 0.3 and 0.2 dB there, macro, drv_pout).
 XL1P VDD_DRV S1P coil ind={g_l1} rfrac={coil_rfrac}
 XL1N VDD_DRV S1N coil ind={g_l1} rfrac={coil_rfrac}
-XL2P VDD_DRV S2P coil ind={g_l2} rfrac={coil_rfrac}
-XL2N VDD_DRV S2N coil ind={g_l2} rfrac={coil_rfrac}
+* stage-2 coils centre-tapped at CT2, fed through LCT with RCT across it (top/osapa24.sp)
+XL2P CT2 S2P coil ind={g_l2} rfrac={coil_rfrac}
+XL2N CT2 S2N coil ind={g_l2} rfrac={coil_rfrac}
+XLCT VDD_DRV CT2 coil ind=0.35n rfrac={coil_rfrac}
+XRCT VDD_DRV CT2 VSS rsil w=20u l=7.3u
 
 * ---- output stage, feed and balun ------------------------------------------------
 XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core msw={g_msw} cp1w={g_cp1w} cp2w={g_cp2w}

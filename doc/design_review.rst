@@ -232,6 +232,9 @@ Runs named below:
    * - Second review, case 1: alternate-strobe swapping (as F6)
      - See F6 and the section below.
      - As F6.
+   * - K1: the enabled stage oscillates near 2.16 GHz without RF drive
+     - Rows rf_idle (four corners, coil_rfrac 0 and 1), rf_idle_ff_cold_hi; dev/idle_ac.sp, 72 crossings.
+     - Damped centre tap on the stage-2 coils: met, -129 to -170 dBm (sim rf_idle; doc/failures.md 112).
 
 Case 1 of the second review: swapping the comparator inputs within a search
 -----------------------------------------------------------------------------

@@ -33,8 +33,21 @@ XDRV VDD_DRV VSS EN VBD INP INN S1P S1N S2P S2N G1 G2 pa_drv
 * ss_hot, where the gate swing is smallest (pout)
 XL1P VDD_DRV S1P coil ind=6.0n rfrac={coil_rfrac}
 XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
-XL2P VDD_DRV S2P coil ind=0.75n rfrac={coil_rfrac}
-XL2N VDD_DRV S2N coil ind=0.75n rfrac={coil_rfrac}
+* the stage-2 coils are one centre-tapped pair: the halves meet at CT2, which carries only
+* their common-mode current (the fundamental is differential, so CT2 is its virtual ground).
+* CT2 takes its DC from VDD through LCT 0.35 nH (0.66 ohm at full DC resistance), and RCT
+* 3 ohm across LCT damps the gates' common mode near 2.2 GHz (R || jwL about 2.2 + j1.3 ohm,
+* in series with the two halves' 5.2 ohm in common mode). With EN = 1 and no drive the
+* switches idle at VGB with gain, and their gate-drain capacitance closes a tuned-gate,
+* tuned-drain loop in common mode; with RCT the common-mode conductance at the gates and
+* drains stays at +51 mS or more over 72 crossings of process, temperature, supplies and
+* coil loss (dev/idle_ac.sp; rows rf_idle), for 0.03 dB of output at ss_hot (pout)
+XL2P CT2 S2P coil ind=0.75n rfrac={coil_rfrac}
+XL2N CT2 S2N coil ind=0.75n rfrac={coil_rfrac}
+XLCT VDD_DRV CT2 coil ind=0.35n rfrac={coil_rfrac}
+* RCT: rsil (7 ohm/sq), 20 um wide and 7.3 um long, 3.0 ohm at tt (6.02 to 7.98 ohm/sq
+* over the corners: 2.6 to 3.4 ohm); carries the tap's RF current and up to a fifth of its DC
+XRCT VDD_DRV CT2 VSS rsil w=20u l=7.3u
 
 * ---- output stage, feed and balun ------------------------------------------------
 XCORE D1 D2 G1 G2 VGB ENB B0 B1 B2 VDDPA_I VSS pa_core

@@ -25,6 +25,8 @@ figure; `make test` prints that list after the verdict.
                      |                               D1          D2
  RFIP,RFIN -> match -> pa_drv: stage 1 -> stage 2 --CC2--> G1, G2 of pa_core
                       (hv, EN footers, coil loads)   |    M1, M2 sg13_hv switches
+                      stage-2 coils centre-tapped:   |
+                      tap -- LCT || RCT -- VDD       |
                                                      |    Cp1 at D1, Cp2 at D2
                        gate 2f0 trap: CG1, CG2 -- GM -- LG -- VSS
                        drain 2f0 trap: CD1, CD2 -- DM -- LD -- VSS
@@ -40,6 +42,9 @@ figure; `make test` prints that list after the verdict.
 The drains' and the gates' second harmonics are common mode (the halves run in
 antiphase), so each 2f0 trap sits between the two nodes' midpoint and VSS and is not
 seen by the differential fundamental (top/osapa24.sp).
+The stage-2 coils' centre tap carries only common-mode current: RCT across its feed coil
+damps the common mode of the gates, so that the enabled stage with no drive has no loop
+of its own (top/osapa24.sp; rows rf_idle).
 
 ## Ports
 
@@ -49,7 +54,7 @@ The macro, `osapa24` in `top/osapa24.sp`:
 |---|---|---|
 | RFIP, RFIN | RF in | antiphase drive, each from 50 ohm (benches/inc/rf_drive.sp: 0 dBm available differential power, 50 ps edges) |
 | RFOUT | RF out | single-ended, into the 50 ohm load |
-| EN | VDD logic | 1 transmit, 0 power-down (RF drive may still be present) |
+| EN | VDD logic | 1 transmit, 0 power-down (RF drive may still be present); EN = 1 before the drive arrives or after it ends gives no output (rows rf_idle) |
 | CODE2..CODE0 | VDD logic | power code: 7 full power (every Cx unit out), 0 least |
 | TM | VDD logic | 1 test mode: detector and comparator on; a level search starts at least 5 us after TM rises (pa_det's VB settles within 1 mV with 88 kohm x 10 pF; cells/pa_det.sp) |
 | CLK | VDD logic | tester clock; in test mode its rising edge strobes the comparator (the direct sub-mode, which the sequencer will keep) |
@@ -173,7 +178,10 @@ Also: `make tables` (regenerates `tables/*.csv`), `make corners` (every bench at
 corner, nominal devices), `make mc` (the comparator's and the detector's 20 fixed-seed
 mismatch samples at every corner), `make loop` (the detector's two-phase bench against
 the tester's full search at tt; the sign-off's row det_loop runs it at ss_cold), `make cal` (regenerates the detector's
-calibration, `benches/detector_cal.txt`, at tt), `make crossings` (each block's
+calibration, `benches/detector_cal.txt`, at tt), `make idle` (the enabled macro with no
+drive, small signal: the least conductance of the gates' and drains' common and
+differential modes at 72 crossings of process, temperature, supplies and coil loss,
+`dev/idle_ac.sp`), `make crossings` (each block's
 shortest bench at the crossings of doc/crossings.md). `make core`, `make model`,
 `make burst` and `make selftest` stop with a message: those parts are not built yet.
 

@@ -87,3 +87,26 @@ stays under 1.5 dB but leaves little for mismatch at the low-supply crossings (a
 1 dB of a common offset: at VDD 1.08 V the level reads low at every code), and at
 x_ss_hot_bcs the slope at code 0 is 15.8 mV/dB, just over the plan's 15. Mismatch was not
 run at the crossings.
+
+## The enabled macro with no RF drive: idle_ac (small signal) and rf_idle
+
+`make idle` (`signoff sim dev/idle.toml idle_ac` at tt, ss and ff devices (tt, ss_hot and
+ff_hot's passives) with -40, 27 and 85 C, VDD 1.08 and 1.32 V, VDDPA 0.85 and 0.95 V and
+coil_rfrac 0 and 1: 72 crossings, x_ss_cold_hi and x_ff_hot_lo among them), 2026-12-24, on the
+design as committed with this section: at the idle operating point (EN = 1, code 7, no
+drive) the least real part of the admittance where its imaginary part crosses zero upward,
+for the gates' and the drains' common and differential modes (dev/idle_ac.sp; negative is
+a port that oscillates).
+
+| port | least Re(Y), mS | where |
+|---|---|---|
+| drains, common mode | +56.4 | ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
+| gates, common mode | +50.5 | ss, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
+| drains, differential | +7.7 | ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
+| gates, differential | +2.9 | ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
+
+The idle stage's VDDPA current there is 20.5 to 42.2 mA. Before the stage-2 coils' damped
+centre tap, 57 of the 72 crossings had a negative common-mode conductance, down to -48 mS
+(doc/failures.md 112). Fast devices, cold, at the highest supplies with lossless coils is
+the worst crossing for both differential ports; the transient there is the project row
+rf_idle_ff_cold_hi (benches/rf_idle.sp at ff_hot's passives and supplies, -40 C).
