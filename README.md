@@ -58,7 +58,7 @@ The macro, `osapa24` in `top/osapa24.sp`:
 | CODE2..CODE0 | VDD logic | power code: 7 full power (every Cx unit out), 0 least |
 | TM | VDD logic | 1 test mode: detector and comparator on; a level search starts at least 5 us after TM rises (pa_det's VB settles within 1 mV with 88 kohm x 10 pF; cells/pa_det.sp) |
 | CLK | VDD logic | tester clock; in test mode its rising edge strobes the comparator (the direct sub-mode, which the sequencer will keep) |
-| POL | VDD logic | comparator input-swap polarity, held for a whole level search; a tester finds the VTH trip level in both polarities and averages them (doc/design_review.rst, F6) |
+| POL | VDD logic | comparator input-swap polarity, held for a whole level search; a tester finds the VTH trip level in both polarities and averages them (doc/design_review.rst, F6), then converts the mean to power by the detector's law (Results) |
 | VTH | analog in | tester-set comparator level, 0 to VDD |
 | CMPO | VDD logic out | the comparator's latched decision: 1 when the detected level is above VTH's, in both polarities |
 | VDD | supply | 1.08-1.32 V: bias, driver, detector, comparator and logic |
@@ -165,7 +165,14 @@ sim signoff/osapa24.toml detector --corner C --samples 20 --seed S`: seed 11 ran
 ff_hot (0.724 dB, one sample rerun) and 20 of 20 at ss_cold (0.706 dB); seed 12 ran 5 at
 ff_hot (0.730 dB, three reruns) and 8 at ss_cold (0.692 dB); seed 13 ran 2 and 2 (0.739 and
 0.704 dB), stopped unfinished for time. They have not been run on today's pa_det and pa_comp
-(pending H6). The committed calibration is c_cal_db = -0.1613 (`make cal`, tt, nominal).
+(pending H6).
+
+A tester derives the output power from Vtrip, the mean of the two polarities' VTH trip
+levels, as P = ((Vtrip - 0.37395 VDD + 4.9 mV) / (0.8211 x 0.2758))^2 / (2 x 50 ohm), in dBm
+plus c_cal_db = -0.1659 dB, which is set once at tt, nominal, code 7 (`make cal`); det_err's
+figures are taken under this law, whose constants are KDIV, D0, G_F and TAP in
+`benches/detector.py` and C_cal in `benches/detector_cal.txt`.
+
 Crossings of supplies, process and passives: doc/crossings.md.
 
 ## Set up and run
