@@ -18,6 +18,9 @@ Runs named below:
   clone of commit c093218 (2026-12-24 01:26:38 to 02:27:17 UTC; verdict SIGNOFF FAIL for
   its two planted-fault patches alone, mended in d34d4c9 and checked by hand: README,
   results). Rows H1 to J4 cite it.
+- *whole run of e206b04*: the same through ``.ci/run`` (CI=true, empty HOME) on a clean
+  clone of commit e206b04 (2026-12-24 21:58:24 to 23:51:31 UTC; verdict SIGNOFF OPEN,
+  faults 2 of 2); the README's results.
 - *sim C*: ``signoff sim signoff/osapa24.toml BENCH --corner C`` (dev configurations
   where named).
 
@@ -176,15 +179,16 @@ Runs named below:
        sign-off, tt by `make loop`. pa_comp has an input stage inside its swap, so its
        sampling no longer takes charge from VDET (dev/cmp_kick.sp); pa_det's hold sits
        behind a two-pole RC and VDET is its output (doc/failures.md 91 to 110).
-     - Whole run of b658552 (README): kick 0.17 to 0.71 mV and ripple 0.68 to 0.81 mV over the corners'
-       80 samples, met; det_loop 0.0994 dB at ss_cold (met); settle 16.05 to 17.78 ns (missed,
+     - Whole run of e206b04 (README): kick 0.18 to 0.69 mV and ripple 0.67 to 0.81 mV over the corners'
+       80 samples, met; det_loop 0.0994 dB at ss_cold (met); settle 16.05 to 17.69 ns (missed,
        pending; a lower bound, the reference being the 20 ns dwell's end;
        doc/attempts/det_settle-1.md, -2.md). Before: kick 3.56 to 4.73 mV, ripple 21.2 to
        31.3 mV, det_loop 0.54 dB (whole run of c093218).
    * - H4: the whole run has no room for the drawn core
      - det_loop at ss_cold only; the README's CPU table and the whole run's time.
-     - The whole run of b658552 took 1 h 28 min 30 s on 8 cores against the plan's 45 minutes
-       (pending: ci_budget; doc/attempts/ci_budget-2.md); the detector 287 to 380 (means of 20 at the four corners) s a sample
+     - The whole run of e206b04 took 1 h 53 min 7 s on 8 cores against the plan's 45 minutes, on
+       a machine slower than b658552's 1 h 28 min 30 s (README, CPU time)
+       (pending: ci_budget; doc/attempts/ci_budget-2.md); the detector 347 to 367 (means of 20 at the four corners) s a sample
        against 150 s, since its dwells stay at 20 ns while VDET settles in 16 to 18 ns and
        pa_comp's input stage costs time in every step (pending: bench_cpu).
    * - H5: the specification's own measurement has no tests
@@ -226,15 +230,15 @@ Runs named below:
        to 2.2 mV of ripple (doc/failures.md 98, 108; doc/attempts/det_settle-2.md).
    * - J4: the detector's CPU was counted from a round 100 ns
      - The README's CPU table from the whole run's cpu_s, against 150 s a sample.
-     - 287 to 380 (means of 20 at the four corners) s a sample (whole run of b658552, all eight cores busy); phase 1 by
+     - 347 to 367 (means of 20 at the four corners) s a sample (whole run of e206b04, all eight cores busy); phase 1 by
        trapezoidal integration saves 28 % of its iterations (doc/failures.md 109); its
        dwells stay at 20 ns (pending: bench_cpu, ci_budget).
    * - Second review, case 1: alternate-strobe swapping (as F6)
      - See F6 and the section below.
      - As F6.
    * - K1: the enabled stage oscillates near 2.16 GHz without RF drive
-     - Rows rf_idle (four corners, coil_rfrac 0 and 1), rf_idle_ff_cold_hi; dev/idle_ac.sp, 72 crossings.
-     - Damped centre tap on the stage-2 coils: met, -129 to -170 dBm (sim rf_idle; doc/failures.md 112).
+     - Rows rf_idle (every corner, both coil_rfrac), rf_idle_ff_cold_hi; dev/idle_ac.sp, 72 crossings.
+     - Damped centre tap on the stage-2 coils: met, -116 to -170 dBm (whole run of e206b04; doc/failures.md 112).
 
 Case 1 of the second review: swapping the comparator inputs within a search
 -----------------------------------------------------------------------------

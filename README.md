@@ -107,8 +107,8 @@ design, and the design-only bench dev/stage_top.sp varies them.
 
 Schematic (the core is not drawn yet), nominal devices unless a row takes mismatch. Every
 figure below comes from one whole sign-off run, `signoff run signoff/osapa24.toml`, through
-`.ci/run` (`make test`, CI=true, empty HOME) on a clean clone of commit b658552,
-2026-12-24 08:33:55 to 10:02:25 UTC, at the corner named; pout's figures come from the
+`.ci/run` (`make test`, CI=true, empty HOME) on a clean clone of commit e206b04,
+2026-12-24 21:58:24 to 23:51:31 UTC, at the corner named; pout's figures come from the
 project's power measurement, `benches/power.py`. vd_on and drain efficiency are printed at
 every corner and judged at tt. The verdict of that run was SIGNOFF OPEN: every spec item
 that failed is on the pending list, and both planted faults were caught (faults 2 of 2).
@@ -116,49 +116,51 @@ doc/design_review.rst says which review finding each row covers.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| pout (dBm) | >= 13 | 15.30 | 14.76 | 13.14 | 15.66 | met (plan: 13.8; ss_hot short, pending stage_targets) |
-| pae (%) | >= 22 | 27.2 | 29.2 | 24.3 | 25.2 | met (plan: 25; ss_hot short) |
-| pdc (mW, tt) | <= 150 | 121.4 | (99.6) | (81.3) | (142.7) | met (plan: 100; pending stage_targets) |
-| wake (ns) | <= 200 | 34.6 | 62.9 | 107.1 | 23.8 | met |
-| ipd (uA, ff_hot) | <= 2 | - | - | - | 1.02 | met |
-| vds_peak (V, at 0.95 V) | <= 3.7 | 2.01 | 1.88 | 1.68 | 2.10 | met |
-| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.40 | 0.90 | 0.77 | 1.07 | met (all 80 samples ran, none rerun) |
-| hd3 (dBc, stretch) | <= -35 | -24.3 | -25.2 | -31.8 | -23.6 | missed (stretch) |
+| pout (dBm) | >= 13 | 15.28 | 14.75 | 13.11 | 15.65 | met (plan: 13.8; ss_hot short, pending stage_targets) |
+| pae (%) | >= 22 | 27.2 | 29.2 | 24.2 | 25.3 | met (plan: 25; ss_hot short) |
+| pdc (mW, tt) | <= 150 | 120.8 | (99.3) | (81.1) | (141.9) | met (plan: 100; pending stage_targets) |
+| wake (ns) | <= 200 | 34.6 | 63.3 | 108.8 | 23.8 | met |
+| ipd (uA, ff_hot) | <= 2 | - | - | - | 1.01 | met |
+| vds_peak (V, at 0.95 V) | <= 3.7 | 2.01 | 1.89 | 1.68 | 2.10 | met |
+| det_err (dB, mean + 3 sigma of 20) | <= 1.5 | 0.42 | 0.88 | 0.74 | 1.05 | met (all 80 samples ran, none rerun) |
+| hd3 (dBc, stretch) | <= -35 | -24.5 | -25.4 | -32.1 | -23.9 | missed (stretch) |
 | pae_typical (%, stretch) | >= 35 | 27.2 | - | - | - | missed (stretch) |
 | model_pout, seq_bench, seq_slack, seq_drc, selftest | | | | | | not built (pending) |
-| project: hd2 (dBc) | <= -30 | -33.0 | -30.6 | -31.8 | -31.0 | met |
-| project: vd_on (V, tt) | <= 0.3 | 1.12 | (1.06) | (0.94) | (1.20) | missed (pending; three attempts) |
-| project: drain_eff (%, tt) | >= 55 | 40.7 | (41.3) | (35.1) | (39.6) | missed (pending) |
-| project: output coils' loss (dB; plan, not a row) | <= 1.8 at tt | 2.22 | 2.25 | 2.21 | 2.23 | over (pending stage_targets) |
-| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.5 | 26.4 | 21.4 | 46.8 | over (pending stage_targets) |
-| project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.64 | 2.38 | 2.21 | 2.87 | met |
+| project: hd2 (dBc) | <= -30 | -32.9 | -30.5 | -31.7 | -30.9 | met |
+| project: vd_on (V, tt) | <= 0.3 | 1.12 | (1.06) | (0.93) | (1.20) | missed (pending; three attempts) |
+| project: drain_eff (%, tt) | >= 55 | 40.7 | (41.3) | (35.0) | (39.7) | missed (pending) |
+| project: output coils' loss (dB; plan, not a row) | <= 1.8 at tt | 2.22 | 2.25 | 2.21 | 2.22 | over (pending stage_targets) |
+| project: driver power (mW; plan, not a row) | <= 20 at tt | 36.3 | 26.2 | 21.3 | 46.5 | over (pending stage_targets) |
+| project: hv_stress (V, at 0.95 V) | <= 3.7 | 2.64 | 2.38 | 2.21 | 2.86 | met |
 | project: lv_stress (V, at 0.95 V) | <= 1.45 | 1.37 | 1.30 | 1.24 | 1.443 | met |
 | project: duty_low, duty_high (%, at 0.95 V) | 45 to 55 | 50.0-54.2 | 52.1-54.2 | 50.0-52.1 | 52.1-54.2 | met |
-| project: gate_low (V, code walk) | >= -0.2 | -0.04 | +0.10 | +0.19 | -0.14 | met |
-| project: gate_low_en (V, enable edge) | >= -0.2 | -0.06 | +0.08 | +0.17 | -0.16 | met |
-| project: bank_off (V) | >= -0.2 | 0.17 | 0.14 | 0.24 | 0.18 | met |
-| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.57 | 6.26 | 7.86 | 6.51 | met |
+| project: gate_low (V, code walk) | >= -0.2 | -0.03 | +0.11 | +0.20 | -0.14 | met |
+| project: gate_low_en (V, enable edge) | >= -0.2 | -0.05 | +0.08 | +0.17 | -0.16 | met |
+| project: bank_off (V) | >= -0.2 | 0.17 | 0.14 | 0.23 | 0.19 | met |
+| project: code_range (dB, at 0.95 V) | 6 to 8 | 6.58 | 6.27 | 7.87 | 6.50 | met |
+| project: rf_idle (dBm, EN = 1 and no drive; coil_rfrac 0 / 1) | <= -60 | -156.8 / -138.6 | -156.1 / -119.0 | -154.3 / -116.1 | -170.2 / -147.6 | met |
 | project: cmp_offset (mV, mean + 3 sigma of 20) | <= 1 | 0.19 | 0.13 | 0.29 | 0.34 | met |
 | project: swap_resid (mV, 16 mV injected) | <= 0.25 | 0.031 | 0.063 | 0.031 | 0.031 | met |
-| project: det_settle (ns, every sample of 20) | <= 10 | 16.89-17.34 | 16.94-17.78 | 17.32-17.72 | 16.05-16.42 | missed (pending) |
-| project: det_kick (mV, every sample of 20) | <= 1 | 0.41-0.52 | 0.43-0.71 | 0.57-0.71 | 0.17-0.23 | met |
-| project: det_ripple (mV, every sample of 20) | <= 1 | 0.74-0.80 | 0.69-0.81 | 0.68-0.74 | 0.73-0.79 | met |
-| project: det_loop (dB, nominal, ss_cold) | <= 0.1 | - | 0.0994 (code 4; parts 0.060, 0.099, 0.069) | - | - | met |
-| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.33 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project: det_settle (ns, every sample of 20) | <= 10 | 16.94-17.34 | 16.99-17.66 | 17.28-17.69 | 16.05-16.37 | missed (pending) |
+| project: det_kick (mV, every sample of 20) | <= 1 | 0.38-0.49 | 0.46-0.68 | 0.56-0.69 | 0.18-0.23 | met |
+| project: det_ripple (mV, every sample of 20) | <= 1 | 0.74-0.81 | 0.70-0.80 | 0.67-0.74 | 0.74-0.77 | met |
+| project: det_loop (dB, nominal, ss_cold) | <= 0.1 | - | 0.0994 (code 4; parts 0.061, 0.099, 0.066) | - | - | met |
+| project, crossing: hd2_ss_cold_hi (dBc) | <= -30 | - | -29.34 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
 | project, crossing: lv_stress_ss_cold_hi (V) | <= 1.45 | - | 1.553 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
-| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.26 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project, crossing: code_range_ss_cold_hi (dB) | 6 to 8 | - | 5.27 (VDD 1.32, VDDPA 0.95 V) | - | - | missed (pending) |
+| project, crossing: rf_idle_ff_cold_hi (dBm) | <= -60 | - | - | - | -155.8 (ff devices at -40 C, VDD 1.32, VDDPA 0.95 V, coil_rfrac 0) | met |
 
 Figures in brackets are printed at that corner but not judged there. det_err's, cmp_offset's
 figures are the mean plus 3 times the sample standard deviation of each corner's samples,
 computed from the samples' logs of that run. The output coils' loss is 10 log10((P_out +
 P_coils)/P_out) with P_coils the power in the series resistance of LF1, LF2, LB and LD
-(benches/power.py). Against the run of c093218 the output figures moved by up to 0.07 dB
-(pout at ss_hot 13.14 against 13.20 dBm): pa_det's tap now loads RFOUT with about 180 fF
-against 120 fF (doc/failures.md 97). det_err at ff_hot rose from 0.77 to 1.07 dB: the new
-hold's transfer moves with the corners (G_F x t -4.9 % at ff_hot against tt, note 97) after a
-calibration at tt. det_settle is measured against VDET's level at the end of each 20 ns dwell,
-so it is a lower bound of the settling. The detector's per-code errors and harmonic shares of
-the earlier runs (cells of bdc6d25) are in git history; they were not recomputed for these cells.
+(benches/power.py). det_err is largest at ff_hot: pa_det's hold moves its transfer with the
+corners (G_F x t -4.9 % at ff_hot against tt, doc/failures.md 97) after a calibration at tt.
+det_settle is measured against VDET's level at the end of each 20 ns dwell, so it is a lower
+bound of the settling. rf_idle's figures are the simulation's residue: the strongest line
+from 0.1 to 7.5 GHz, 200 to 240 ns after the burst, lies under -115 dBm, near 0.11 GHz or
+2 GHz (doc/failures.md 112). The detector's per-code errors and harmonic shares of the earlier
+runs (cells of bdc6d25) are in git history; they were not recomputed for these cells.
 
 Further mismatch seeds (design review H6) were run on the detector cells of bdc6d25, `signoff
 sim signoff/osapa24.toml detector --corner C --samples 20 --seed S`: seed 11 ran 20 of 20 at
@@ -210,10 +212,11 @@ machine, and runs `make test`.
 
 Single-thread CPU seconds of one run of each bench on this 8-core machine (one ngspice
 thread a run). The detector, detector_loop and cmp_offset figures are the benches' own
-`cpu_s` in the whole run of b658552 below, with all eight cores busy (a sample costs about a
-third more than with fewer runs beside it: 234 s at tt, nominal, with three other runs on the machine); pout, wake,
-pdown and vpeak are the user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt`
-each (pdown at ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine.
+`cpu_s` in the whole run of e206b04 below, with all eight cores busy; pout, wake, pdown and
+vpeak are the user CPU seconds of one `signoff sim dev/drv.toml BENCH --corner tt` each
+(pdown at ff_hot, vpeak at 0.95 V), run earlier while other simulations shared the machine;
+rf_idle is half the user CPU of `signoff sim signoff/osapa24.toml rf_idle --corner tt --at
+coil_rfrac=1`, which ran its two rows' settings at tt side by side (320 s, 2026-12-24).
 
 | bench | corner | CPU s | plan (architecture.md, CI budget) |
 |---|---|---|---|
@@ -221,22 +224,23 @@ each (pdown at ff_hot, vpeak at 0.95 V), run earlier while other simulations sha
 | wake | tt | 126 | <= 60 (over: doc/attempts/wake_cpu-1.md) |
 | pdown | ff_hot | 59 | - |
 | vpeak | tt, 0.95 V, with the enable edge | 182 | <= 240 |
-| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 305 / 303 / 287 / 380 | <= 150 (over: pending bench_cpu) |
-| detector_loop | ss_cold, nominal, parts 0, 1, 2 | 1436, 1746, 1452 | <= 900 (over) |
-| cmp_offset | one sample, mean of 20 at each corner | 59.5 / 58.2 / 41.8 / 39.0 | - |
+| rf_idle | tt, coil_rfrac 1 (341 ns) | 160 | - |
+| detector | one sample, tt / ss_cold / ss_hot / ff_hot (mean of 20) | 347 / 367 / 350 / 347 | <= 150 (over: pending bench_cpu) |
+| detector_loop | ss_cold, nominal, parts 0, 1, 2 | 2051, 2333, 1994 | <= 900 (over) |
+| cmp_offset | one sample, mean of 20 at each corner | 70.0 / 80.4 / 78.2 / 81.8 | - |
 
-The last whole run (`.ci/run` on a clean clone of b658552 with CI=true and an empty HOME:
+The last whole run (`.ci/run` on a clean clone of e206b04 with CI=true and an empty HOME:
 installs, unit tests (30 passed), `signoff run` with its planted faults, the pending list;
-2026-12-24 08:33:55 to 10:02:25 UTC, nothing else running) took 1 h 28 min 30 s of wall
-time on 8 cores against the plan's 45 minutes before the core is drawn (pending: ci_budget;
-doc/attempts/ci_budget-2.md); its total user CPU was not recorded. The sign-off ran the
-locked rows' benches first; the 80 detector samples (about 425 CPU-minutes by their cpu_s)
-ended about 57 minutes in; det_loop's three runs at ss_cold and the comparator's 80 samples
-(about 66 CPU-minutes) followed. Against the run of c093218 (1 h 0 min 39 s, the detector
-198 to 292 s a sample): phase 1 runs by trapezoidal integration and its kick probe is one
-strobe (doc/failures.md 109), but its dwells stay at 20 ns (VDET settles in 16 to 18 ns),
-and pa_comp's input stage and pa_det's RC add to every time step of the detector and the
-comparator's benches (doc/failures.md 107, 110).
+2026-12-24 21:58:24 to 23:51:31 UTC, nothing else running) took 1 h 53 min 7 s of wall
+time and 817 minutes of user CPU on 8 cores, against the plan's 45 minutes before the core
+is drawn (pending: ci_budget; doc/attempts/ci_budget-2.md). The sign-off ran the locked
+rows' benches first; the 80 detector samples (about 470 CPU-minutes by their cpu_s) ended
+about 72 minutes in, and rf_idle's nine runs ran beside their last ones; det_loop's three
+runs at ss_cold (about 106 CPU-minutes) then set the end, with the comparator's 80 samples
+(about 103 CPU-minutes) beside them. The detector, det_loop and cmp_offset cost more CPU a
+run than in the whole run of b658552 (1 h 28 min 30 s), cmp_offset too, whose cell and
+bench did not change between the two (70 to 82 s a sample against 39 to 60 s): the machine
+ran slower. rf_idle's nine runs add about 24 CPU-minutes.
 ## Files
 
 | path | what |
