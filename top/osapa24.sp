@@ -40,7 +40,7 @@ XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
 * in series with the two halves' 5.2 ohm in common mode). With EN = 1 and no drive the
 * switches idle at VGB with gain, and their gate-drain capacitance closes a tuned-gate,
 * tuned-drain loop in common mode; with RCT the common-mode conductance at the gates and
-* drains stays at +51 mS or more over 72 crossings of process, temperature, supplies and
+* drains stays at +50 mS or more over 72 crossings of process, temperature, supplies and
 * coil loss (dev/idle_ac.sp; rows rf_idle), for 0.03 dB of output at ss_hot (pout)
 XL2P CT2 S2P coil ind=0.75n rfrac={coil_rfrac}
 XL2N CT2 S2N coil ind=0.75n rfrac={coil_rfrac}
