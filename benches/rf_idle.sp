@@ -17,6 +17,7 @@ rf_idle: osapa24 enabled with no RF drive, after a short burst: no self-sustaine
 * currents over the window (idle_ipa_ma: VDDPA, the switches' idle current; idle_ivdd_ma).
 .include top/coil.sp
 .include top/osapa24.sp
+.include benches/inc/rf_drive.sp
 .param coil_rfrac=1
 VVDD VDD 0 {vdd}
 VVPA VDDPA 0 {vdd_pa}
@@ -28,12 +29,13 @@ VTM TM 0 0
 VCK CLK 0 0
 VPO POL 0 0
 VVT VTH 0 0
-* the burst: the drive's two 50 ohm sources (rf_drive's trapezoids, amplitude 0.3645 V)
-* multiplied by a window that is 1 from 100 to 101 ns and 0 elsewhere
-VTRP TRP 0 PULSE(-0.3645 0.3645 0 62.5p 62.5p 145.833p 416.667p)
+* the burst: rf_drive's two open-circuit voltages (TP, TN: no current flows in its 50 ohm,
+* so they are its sources' trapezoids) multiplied by a window that is 1 from 100 to 101 ns
+* and 0 elsewhere, each behind its own 50 ohm
+XSRC TP TN rf_drive
 VGW GW 0 PWL(0 0 100n 0 100.01n 1 101n 1 101.01n 0)
-BSP SP 0 V = v(TRP)*v(GW)
-BSN SN 0 V = -v(TRP)*v(GW)
+BSP SP 0 V = v(TP)*v(GW)
+BSN SN 0 V = v(TN)*v(GW)
 RSP SP RFIP 50
 RSN SN RFIN 50
 X1 RFIP RFIN RFOUT EN CODE2 CODE1 CODE0 TM CLK POL VTH CMPO VDD VDDPA 0 osapa24

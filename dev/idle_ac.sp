@@ -3,13 +3,18 @@ idle_ac: osapa24 enabled with no RF drive, small-signal admittance of the gates 
 * EN = 1, code 7, TM = 0, each RF input in its 50 ohm source, RFOUT into 50 ohm. Four ports,
 * one at a time, 1 to 6 GHz: common mode at the drains (0.5 A of AC current into D1 and into
 * D2, V the mean of the two), common mode at the gates (G1, G2 alike), and differential mode
-* at each (0.5 A into one node and out of the other, V the difference). Y = I/V. A tuned port
-* is unstable where Im(Y) crosses zero upward (a parallel resonance) while Re(Y) is negative:
-* the devices' conductance there outweighs the coils' and the load's loss. Printed: each
+* at each (0.5 A into one node and out of the other, V the difference). Y = I/V. A port is
+* taken as unstable where Im(Y) crosses zero upward (a parallel resonance) while Re(Y) is
+* negative: the devices' conductance there outweighs the coils' and the load's loss. This is
+* a one-port criterion for a dominant resonance, a design aid; the transient rows rf_idle
+* judge. Printed: each
 * crossing with its frequency and Re(Y), the least Re(Y) of each port's crossings
 * (cm_d_min_ms, cm_g_min_ms, dm_d_min_ms, dm_g_min_ms; 1e9 when a port has none), their least
-* (idle_g_min_ms, negative when the idle macro is unstable), and the stage's idle current.
+* (idle_g_min_ms, negative when a port fails the criterion), and the stage's idle current.
 * The four AC analyses are the plots ac1 to ac4, in this order (the least so far is carried).
+* The operating point comes from `op`, not from a transient: dynamic gmin stepping converges
+* at every crossing, and its VDDPA current equals the late idle current of rf_idle's
+* transient (29.69 mA at tt, 42.18 mA at ff_hot, coil_rfrac 0).
 * Sweep: signoff sim dev/idle.toml idle_ac --corner tt,ss_hot,ff_hot --at temp=-40,27,85
 *        --at vdd=1.08,1.32 --at vdd_pa=0.85,0.95 --at coil_rfrac=0,1
 .include top/coil.sp

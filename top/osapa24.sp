@@ -41,12 +41,16 @@ XL1N VDD_DRV S1N coil ind=6.0n rfrac={coil_rfrac}
 * switches idle at VGB with gain, and their gate-drain capacitance closes a tuned-gate,
 * tuned-drain loop in common mode; with RCT the common-mode conductance at the gates and
 * drains stays at +50 mS or more over 72 crossings of process, temperature, supplies and
-* coil loss (dev/idle_ac.sp; rows rf_idle), for 0.03 dB of output at ss_hot (pout)
+* coil loss (dev/idle_ac.sp; rows rf_idle), for 0.03 dB of output at ss_hot (pout). LCT and
+* RCT from hand runs over 0.15 to 0.5 nH and 2 to 5 ohm (doc/failures.md 112): a larger LCT
+* damps more and drops more DC at full coil loss; 0.35 nH with 3 ohm kept the least
+* common-mode conductance near +57 mS for 0.026 dB of output at ss_hot
 XL2P CT2 S2P coil ind=0.75n rfrac={coil_rfrac}
 XL2N CT2 S2N coil ind=0.75n rfrac={coil_rfrac}
 XLCT VDD_DRV CT2 coil ind=0.35n rfrac={coil_rfrac}
-* RCT: rsil (7 ohm/sq), 20 um wide and 7.3 um long, 3.0 ohm at tt (6.02 to 7.98 ohm/sq
-* over the corners: 2.6 to 3.4 ohm); carries the tap's RF current and up to a fifth of its DC
+* RCT: rsil (7 ohm/sq), 20 um wide and 7.3 um long: 3.0 ohm at tt and 27 C, 2.1 ohm (bcs,
+* -40 C) to 4.0 ohm (wcs, 85 C), all inside the 72-crossing sweep; carries the tap's RF
+* current and, at full coil loss, about a fifth of its DC
 XRCT VDD_DRV CT2 VSS rsil w=20u l=7.3u
 
 * ---- output stage, feed and balun ------------------------------------------------

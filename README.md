@@ -236,11 +236,14 @@ time and 817 minutes of user CPU on 8 cores, against the plan's 45 minutes befor
 is drawn (pending: ci_budget; doc/attempts/ci_budget-2.md). The sign-off ran the locked
 rows' benches first; the 80 detector samples (about 470 CPU-minutes by their cpu_s) ended
 about 72 minutes in, and rf_idle's nine runs ran beside their last ones; det_loop's three
-runs at ss_cold (about 106 CPU-minutes) then set the end, with the comparator's 80 samples
-(about 103 CPU-minutes) beside them. The detector, det_loop and cmp_offset cost more CPU a
+runs at ss_cold (about 106 CPU-minutes) followed, with the comparator's 80 samples (about
+103 CPU-minutes) beside them, and ended 2 min 15 s before the whole run, the planted faults
+taking that last part. The detector, det_loop and cmp_offset cost more CPU a
 run than in the whole run of b658552 (1 h 28 min 30 s), cmp_offset too, whose cell and
 bench did not change between the two (70 to 82 s a sample against 39 to 60 s): the machine
-ran slower. rf_idle's nine runs add about 24 CPU-minutes.
+ran slower. rf_idle's nine runs add about 24 to 43 CPU-minutes (160 s a run with one other
+run beside it, as in the table; 287 s a run with five, `signoff sim signoff/osapa24.toml
+rf_idle --corner tt,ff_hot -j 6`, 28 min 42 s of user CPU for six runs, 2026-12-25).
 ## Files
 
 | path | what |

@@ -95,8 +95,8 @@ ff_hot's passives) with -40, 27 and 85 C, VDD 1.08 and 1.32 V, VDDPA 0.85 and 0.
 coil_rfrac 0 and 1: 72 crossings, x_ss_cold_hi and x_ff_hot_lo among them), 2026-12-24, on the
 design as committed with this section: at the idle operating point (EN = 1, code 7, no
 drive) the least real part of the admittance where its imaginary part crosses zero upward,
-for the gates' and the drains' common and differential modes (dev/idle_ac.sp; negative is
-a port that oscillates).
+for the gates' and the drains' common and differential modes (dev/idle_ac.sp; negative
+marks a port that can oscillate; the rows rf_idle judge the transient).
 
 | port | least Re(Y), mS | where |
 |---|---|---|
@@ -105,7 +105,7 @@ a port that oscillates).
 | drains, differential | +7.7 | ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
 | gates, differential | +2.9 | ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 |
 
-The idle stage's VDDPA current there is 20.5 to 42.2 mA. Before the stage-2 coils' damped
+Over the 72 crossings the idle stage draws 20.5 to 42.2 mA from VDDPA. Before the stage-2 coils' damped
 centre tap, 57 of the 72 crossings had a negative common-mode conductance, down to -48 mS
 (doc/failures.md 112). Fast devices, cold, at the highest supplies with lossless coils is
 the worst crossing for both differential ports; the transient there is the project row

@@ -817,31 +817,36 @@ with 0.2 pF on the pin, CLK at 100 MHz, SWAP 0 and 1, CM 0.15 V, 0.5 V and VDD -
     the drive at 100 ns, then none; the strongest line at RFOUT 200 to 240 ns after it) on
     commit 9ac5617: -9.24 / -26.32 dBm at tt (coil_rfrac 0 / 1), -11.09 / -132.5 at ss_cold,
     -33.34 / -129.5 at ss_hot, -6.72 / -17.09 at ff_hot, and -2.73 dBm at 2.14 GHz at ff,
-    -40 C, VDD 1.32 V, VDDPA 0.95 V, against -60 dBm; VDDPA drew up to 51 mA at ff_hot
-    against 42 mA idle (`signoff sim signoff/osapa24.toml rf_idle -j 4` in a work tree of
-    9ac5617 with the bench and rows added). Every other transient bench runs with the drive
-    on or with EN = 0, so none saw it. Cause: the idle switches sit at VGB (0.72 to 0.76 V)
+    -40 C, VDD 1.32 V, VDDPA 0.95 V, against -60 dBm; VDDPA drew up to 64 mA at the crossing
+    against 37 mA idle there (`signoff sim signoff/osapa24.toml rf_idle -j 4` in a work tree
+    of 9ac5617 with the bench and rows added, its line scan then starting at 0.5 GHz). No
+    other bench read RFOUT with EN = 1 and no drive (the detector bench's phase 2 has the
+    drive off at EN = 1 but holds its hold node and reads nothing at RFOUT), so none saw it. Cause: the idle switches sit at VGB (0.72 to 0.76 V)
     with 20 to 42 mA and their gain; in common mode the drains see the feed coils and the
     drain trap, the gates see the stage-2 coils through CC2 and the gate trap, and the
     switches' gate-drain capacitance closes a tuned-gate, tuned-drain loop. On the idle
     operating point's small-signal admittance (dev/idle_ac.sp) the common mode of the gates
     and drains had a negative conductance, down to -48 mS, at 57 of 72 crossings of tt, ss
     and ff devices with -40, 27 and 85 C, VDD 1.08 and 1.32 V, VDDPA 0.85 and 0.95 V and
-    coil_rfrac 0 and 1. Tried on that bench at ff_hot
-    (coil_rfrac 0, -26.8 mS before): a resistor from the gate trap's or the drain trap's
-    midpoint to VSS, down to 3 ohm, reached -17 mS at best (the traps' 1 and 2 pF couple it
-    weakly); VGB about 85 mV lower (0.85 mA drawn from its replica) reached -0.6 mS, at a cost to
+    coil_rfrac 0 and 1. Tried at ff_hot (coil_rfrac 0, -26.8 mS at the drains before) with
+    trial elements on that bench, not kept: a resistor from the gate trap's or the drain
+    trap's midpoint to VSS, down to 3 ohm, left the drains at -23 mS or less (the traps' 1
+    and 2 pF couple it weakly); VGB about 85 mV lower (0.85 mA drawn from its replica) reached -0.6 mS, at a cost to
     the duty and the output at ss_hot. Fix: the stage-2 coils became one centre-tapped pair
     whose tap CT2 carries only their common-mode current, fed from VDD through LCT 0.35 nH
-    with RCT 3 ohm (rsil) across it; the fundamental is differential and does not see it. A
-    1 ohm resistor alone at the tap (the DC through it) gave +18 mS at the worst crossing
-    and cost 0.05 dB of output at ss_hot; LCT || RCT gives +50.5 mS or more in common mode
+    with RCT 3 ohm (rsil) across it; the fundamental is differential and does not see it.
+    Hand runs on a scratch copy of the top with an ideal tap resistor (not kept; the 72
+    crossings, or ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0 for the AC, and pout at
+    ss_hot, 13.140 dBm without the tap): a 1 ohm resistor alone (the DC through it) gave
+    +18 mS at the worst crossing and 13.093 dBm; with LCT across it, 0.25 nH || 3 ohm
+    +36 mS (the gates, at ff, -40 C) and 13.120 dBm, 0.35 nH || 3 ohm +57 mS and 13.114
+    dBm, 0.5 nH || 3 ohm +79 mS and 13.107 dBm, 0.5 nH || 5 ohm 13.100 dBm. With the
+    committed rsil (2.1 to 4.0 ohm over corners and temperature), LCT || RCT gives +50.5 mS or more in common mode
     at all 72 crossings (least at ss, -40 C, VDD 1.32 V, VDDPA 0.95 V) and +2.9 mS or more
     in differential mode (ff, -40 C, VDD 1.32 V, VDDPA 0.95 V, coil_rfrac 0; `signoff sim
-    dev/idle.toml idle_ac` with the sweep in its header). Runs of the change: rf_idle -129.3
-    to -170.2 dBm at the eight settings and -155.8 dBm at the crossing (`signoff sim
-    signoff/osapa24.toml rf_idle -j 4`); pout 15.28, 14.75, 13.11, 15.65 dBm (13.14 at
-    ss_hot before), PAE 24.2 % at ss_hot, wake 108.8 ns at ss_hot (107.1 before), hd2
-    -30.46 dBc at ss_cold (-30.6 before), every other row of pout, wake, vpeak and pdown
-    where it stood (`signoff sim signoff/osapa24.toml pout wake vpeak pdown -j 7`); the
-    detector's calibration moved from -0.1613 to -0.1659 dB (`make cal`).
+    dev/idle.toml idle_ac` with the sweep in its header, `make idle`). Whole run of e206b04
+    (README): rf_idle -116.1 to -170.2 dBm at the eight settings and -155.8 dBm at the
+    crossing; pout 15.28, 14.75, 13.11, 15.65 dBm (13.14 at ss_hot before), PAE 24.2 % at
+    ss_hot, wake 108.8 ns at ss_hot (107.1 before), hd2 -30.46 dBc at ss_cold (-30.6
+    before), every other row where it stood; the detector's calibration moved from -0.1613
+    to -0.1659 dB (`make cal`).
